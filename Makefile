@@ -1,0 +1,40 @@
+# nene-pixel charge channel
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup check test mip signoff budget noise-compare pending clean
+
+setup:
+	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
+
+check: test mip signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+mip:
+	signoff sim signoff/channel.toml function --corner tt
+
+signoff:
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+budget:
+	$(PYTHON) budget/enc.py
+
+noise-compare:
+	signoff sim signoff/channel.toml noise --corner tt | tee build/noise_tt.log
+	$(PYTHON) budget/enc.py compare build/noise_tt.log
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,113 @@
+* Stability bench: both loops at every trim code
+
+.include ../circuits/channel.spice
+.include detector.spice
+
+.param tp0=1 tp1=0
+
+* dc supply and trim levels for the small-signal runs
+vdd vdd 0 dc {vdd}
+vtp0 tp0_drive 0 dc {vdd*tp0}
+rtp0 tp0_drive tp0 1k
+vtp1 tp1_drive 0 dc {vdd*tp1}
+rtp1 tp1_drive tp1 1k
+
+vdet det 0 2.5
+xdet in det detector
+isig det in dc 0 pulse(0 267n 5u 2n 2n 16n 1)
+
+* channel opened at its two joints, wired as in the channel cell
+xcsa in amp_out fb pz vdd 0 vbp vcp vcn vbn vsf vfb vped csa
+xshaper pz sum inn out vref vota tp0 tp1 vdd 0 shaper
+xbias vdd 0 vbp vcp vcn vbn vsf vfb vref vota vped bias
+cwire_pz pz 0 10f
+cwire_out out 0 10f
+cwire_vfb vfb 0 10f
+cwire_vref vref 0 5f
+cload out 0 0.5p
+
+* Tian probe between the follower and fb
+vprobe amp_out fb dc 0 ac 0
+iprobe 0 fb dc 0 ac 0
+* voltage injection between sum and the OTA input
+vinject inn sum dc 0 ac 0
+
+.control
+let csa_worst = 360
+let shaper_worst = 360
+foreach code 0 1 2 3
+  if $code = 0
+    alterparam tp0=0
+    alterparam tp1=0
+  end
+  if $code = 1
+    alterparam tp0=1
+    alterparam tp1=0
+  end
+  if $code = 2
+    alterparam tp0=0
+    alterparam tp1=1
+  end
+  if $code = 3
+    alterparam tp0=1
+    alterparam tp1=1
+  end
+  reset
+
+  * preamplifier loop, Tian's two injections
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  alter vinject acmag = 0
+  ac dec 20 100 1g
+  set voltage_run = $curplot
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 20 100 1g
+  let tv = -{$voltage_run}.v(amp_out) / {$voltage_run}.v(fb)
+  let ti = -i(vprobe) / (i(vprobe) + 1)
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac csa_ugf when loop_db=0
+  meas ac csa_phase find loop_deg when loop_db=0
+  let csa_pm = 180 + csa_phase - 360 * floor((loop_deg[0] + 180) / 360)
+  echo "csa_pm_code$code = $&csa_pm"
+  if csa_pm < csa_worst
+    let csa_worst = csa_pm
+  end
+
+  * shaper loop, voltage injection at the high-impedance OTA input
+  alter iprobe acmag = 0
+  alter vinject acmag = 1
+  ac dec 20 100 1g
+  let shaper_loop = -v(sum) / v(inn)
+  let shaper_db = db(shaper_loop)
+  let shaper_deg = 180 / pi * cph(shaper_loop)
+  meas ac shaper_ugf when shaper_db=0
+  meas ac shaper_phase find shaper_deg when shaper_db=0
+  let shaper_pm = 180 + shaper_phase - 360 * floor((shaper_deg[0] + 180) / 360)
+  echo "shaper_pm_code$code = $&shaper_pm"
+  if shaper_pm < shaper_worst
+    let shaper_worst = shaper_pm
+  end
+  alter vinject acmag = 0
+end
+echo "csa_pm_deg = $&csa_worst"
+echo "shaper_pm_deg = $&shaper_worst"
+
+* fb edge of a full-scale hit at code 1, against the ideal step Q / Cf
+alterparam tp0=1
+alterparam tp1=0
+reset
+tran 1n 8u 0 1n
+let hit = time gt 5u
+let fb_rest = v(fb)[0]
+let drop = fb_rest - vecmin(v(fb) + 10 * (1 - hit))
+let ideal = 267n * 18n / @c.xcsa.xcf.c1[capacitance]
+let fb_overshoot_pct = 100 * (drop / ideal - 1)
+echo "fb_step_v = $&drop"
+echo "fb_ideal_step_v = $&ideal"
+echo "fb_overshoot_pct = $&fb_overshoot_pct"
+.endc
+
+.end

@@ -1,0 +1,290 @@
+* Channel bias generator
+
+.subckt bias vdd vss vbp vcp vcn vbn vsf vfb vref vota vped
+
+* Set the reference current
+xcore_ndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.42 uA at the sink's L, trimmed for 4.0 uA there
+xcore_k1 pbias nbias rsense vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one of four units, K = 4
+xcore_k2 pbias nbias rsense vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one of four units, K = 4
+xcore_k3 pbias nbias rsense vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one of four units, K = 4
+xcore_k4 pbias nbias rsense vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one of four units, K = 4
+xcore_pdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.43 l=4 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 ; 0.42 uA at the source's L, trimmed for 1.0 uA there
+xcore_pmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.43 l=4 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 ; equal branch currents
+xcore_res rsense vss vss sky130_fd_pr__res_high_po w=0.35 l=195 ; about 180 kOhm for 0.42 uA per branch
+
+* Start the core
+* Pull kick up until timer_a is charged. Once the core runs, xstart_sense holds
+* kick low and xstart carries no current.
+xstart pbias kick nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only tips the core
+xstart_sense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; outruns the pull-up
+xstart_pull kick timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up
+
+* Time the power-up
+xtimer_a_src timer_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 80 nA from the reference
+xtimer_a_cap timer_a vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF, boost ends near 14 us
+xboost_p boost timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
+xboost_n boost timer_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
+xboost_b_p boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
+xboost_b_n boost_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
+* Feed timer_b from a grounded gate. A pbias mirror would kick the core when
+* timer_b reaches vdd after the lines are released.
+xtimer_b_src1 timer_b_feed vss timer_b_mid1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
+xtimer_b_src2 timer_b_mid1 vss timer_b_mid2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
+xtimer_b_src3 timer_b_mid2 vss timer_b_mid3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
+xtimer_b_src4 timer_b_mid3 vss timer_b_mid4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
+xtimer_b_src5 timer_b_mid4 vss timer_b_mid5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
+xtimer_b_src6 timer_b_mid5 vss timer_b_mid6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
+xtimer_b_src7 timer_b_mid6 vss timer_b_mid7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
+xtimer_b_src8 timer_b_mid7 vss timer_b_mid8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
+xtimer_b_src9 timer_b_mid8 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
+xtimer_b_gate timer_b boost timer_b_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, starts timer_b after the boost
+xtimer_b_cap timer_b vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 1.25 pF, hold ends near 26 us
+xhold_p hold timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
+xhold_n hold timer_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
+xhold_b_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
+xhold_b_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
+
+* Make the sink gate
+* Copy the csa sink (1/8 at 4 uA) at a twentieth of its current: four
+* minimum-width units in series stand in for the long diode.
+xsink_src nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.2 uA
+xsink_diode1 nsink nsink sink_mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series
+xsink_diode2 sink_mid1 nsink sink_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series
+xsink_diode3 sink_mid2 nsink sink_mid3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series
+xsink_diode4 sink_mid3 nsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series
+
+* Bias the follower and tail
+xsf_src nfollow pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.40 uA, trimmed for 2.0 uA in both loads
+xsf_diode nfollow nfollow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1:5 of the follower and tail sinks at their L
+
+* Bias the NMOS cascode
+* Its noise reaches the input through the output conductance of M1 and the
+* sink, so the line is filtered like vbn.
+xcn_src cn_raw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.21 uA
+xcn_diode cn_raw cn_raw cn_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; density of the csa cascode at its L
+xcn_triode1 cn_mid cn_raw cn_low1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of eight, together the sink Vdsat plus 0.1 V
+xcn_triode2 cn_low1 cn_raw cn_low2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of eight
+xcn_triode3 cn_low2 cn_raw cn_low3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of eight
+xcn_triode4 cn_low3 cn_raw cn_low4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of eight
+xcn_triode5 cn_low4 cn_raw cn_low5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of eight
+xcn_triode6 cn_low5 cn_raw cn_low6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of eight
+xcn_triode7 cn_low6 cn_raw cn_low7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of eight
+xcn_triode8 cn_low7 cn_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of eight
+
+* Bias the PMOS cascode
+xcp_sink vcp nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.18 uA
+xcp_diode vcp vcp cp_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; density of the csa cascode at its L
+xcp_triode1 cp_mid vcp cp_high vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, source Vdsat plus 0.1 V
+xcp_triode2 cp_high vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
+xcp_cap vcp vdd sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; 0.2 pF against kickback
+
+* Replicate the reset device
+* Run 50 copies of the mf stack at its rest current. A single copy could not
+* drive the vfb line and the 51 reset stacks within a few microseconds.
+xfb_src1 fb_raw pbias fb_feed1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series, 26 nA
+xfb_src2 fb_feed1 pbias fb_feed2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series
+xfb_src3 fb_feed2 pbias fb_feed3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series
+xfb_src4 fb_feed3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series
+xfb_rep01a fb_raw fb_raw fb_mid01 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep01b fb_mid01 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep02a fb_raw fb_raw fb_mid02 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep02b fb_mid02 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep03a fb_raw fb_raw fb_mid03 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep03b fb_mid03 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep04a fb_raw fb_raw fb_mid04 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep04b fb_mid04 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep05a fb_raw fb_raw fb_mid05 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep05b fb_mid05 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep06a fb_raw fb_raw fb_mid06 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep06b fb_mid06 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep07a fb_raw fb_raw fb_mid07 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep07b fb_mid07 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep08a fb_raw fb_raw fb_mid08 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep08b fb_mid08 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep09a fb_raw fb_raw fb_mid09 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep09b fb_mid09 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep10a fb_raw fb_raw fb_mid10 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep10b fb_mid10 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep11a fb_raw fb_raw fb_mid11 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep11b fb_mid11 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep12a fb_raw fb_raw fb_mid12 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep12b fb_mid12 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep13a fb_raw fb_raw fb_mid13 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep13b fb_mid13 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep14a fb_raw fb_raw fb_mid14 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep14b fb_mid14 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep15a fb_raw fb_raw fb_mid15 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep15b fb_mid15 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep16a fb_raw fb_raw fb_mid16 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep16b fb_mid16 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep17a fb_raw fb_raw fb_mid17 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep17b fb_mid17 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep18a fb_raw fb_raw fb_mid18 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep18b fb_mid18 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep19a fb_raw fb_raw fb_mid19 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep19b fb_mid19 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep20a fb_raw fb_raw fb_mid20 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep20b fb_mid20 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep21a fb_raw fb_raw fb_mid21 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep21b fb_mid21 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep22a fb_raw fb_raw fb_mid22 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep22b fb_mid22 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep23a fb_raw fb_raw fb_mid23 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep23b fb_mid23 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep24a fb_raw fb_raw fb_mid24 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep24b fb_mid24 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep25a fb_raw fb_raw fb_mid25 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep25b fb_mid25 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep26a fb_raw fb_raw fb_mid26 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep26b fb_mid26 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep27a fb_raw fb_raw fb_mid27 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep27b fb_mid27 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep28a fb_raw fb_raw fb_mid28 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep28b fb_mid28 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep29a fb_raw fb_raw fb_mid29 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep29b fb_mid29 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep30a fb_raw fb_raw fb_mid30 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep30b fb_mid30 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep31a fb_raw fb_raw fb_mid31 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep31b fb_mid31 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep32a fb_raw fb_raw fb_mid32 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep32b fb_mid32 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep33a fb_raw fb_raw fb_mid33 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep33b fb_mid33 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep34a fb_raw fb_raw fb_mid34 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep34b fb_mid34 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep35a fb_raw fb_raw fb_mid35 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep35b fb_mid35 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep36a fb_raw fb_raw fb_mid36 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep36b fb_mid36 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep37a fb_raw fb_raw fb_mid37 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep37b fb_mid37 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep38a fb_raw fb_raw fb_mid38 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep38b fb_mid38 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep39a fb_raw fb_raw fb_mid39 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep39b fb_mid39 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep40a fb_raw fb_raw fb_mid40 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep40b fb_mid40 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep41a fb_raw fb_raw fb_mid41 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep41b fb_mid41 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep42a fb_raw fb_raw fb_mid42 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep42b fb_mid42 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep43a fb_raw fb_raw fb_mid43 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep43b fb_mid43 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep44a fb_raw fb_raw fb_mid44 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep44b fb_mid44 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep45a fb_raw fb_raw fb_mid45 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep45b fb_mid45 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep46a fb_raw fb_raw fb_mid46 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep46b fb_mid46 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep47a fb_raw fb_raw fb_mid47 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep47b fb_mid47 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep48a fb_raw fb_raw fb_mid48 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep48b fb_mid48 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep49a fb_raw fb_raw fb_mid49 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep49b fb_mid49 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep50a fb_raw fb_raw fb_mid50 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, 0.52 nA
+xfb_rep50b fb_mid50 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xref_src1 ref_raw pbias ref_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, 43 nA
+xref_src2 ref_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
+xref_shift1 ref_raw ref_raw fb_level vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one of four, weak inversion, 0.35 V shift
+xref_shift2 ref_raw ref_raw fb_level vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one of four, weak inversion, 0.35 V shift
+xref_shift3 ref_raw ref_raw fb_level vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one of four, weak inversion, 0.35 V shift
+xref_shift4 ref_raw ref_raw fb_level vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one of four, weak inversion, 0.35 V shift
+xlevel_src fb_level pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 90 nA stiffens fb_level
+xlevel fb_level fb_level vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18 ; 0.50 V at 0.19 uA
+
+* Boost at power-up
+xboost_fb_src boost_fb_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA slews fb_raw and its 2 pF
+xboost_fb_sw fb_raw boost_b boost_fb_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xboost_ref_src boost_ref_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA slews ref_raw and vref
+xboost_ref_sw ref_raw boost_b boost_ref_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+
+* Make the pedestal gate
+* Use L=2 units at four times the pedestal density, because an L=8 diode at 30 pA
+* per unit takes about 10 us to settle. The two lengths agree within 11 mV of gate
+* voltage at tt, ss and ff.
+xped_diode01 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode02 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode03 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode04 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode05 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode06 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode07 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode08 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode09 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode10 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode11 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode12 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode13 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode14 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode15 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_diode16 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
+xped_sink1 vped fb_level ped_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=13.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, 1.8 nA off xlevel
+xped_sink2 ped_sink fb_level vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=13.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
+xped_pre_src ped_pre nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.1 uA pulls vped down while boosting
+xped_pre_sw vped boost ped_pre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+
+* Bias the filter gates
+* Each gate sits one 30 pA diode drop above its raw node. A filter device a twelfth
+* of that diode is then about 10 GOhm, and a quarter (fb and ref) about 3.5 GOhm.
+* The gates are precharged while boosting, so they settle from above.
+xgate_nbias_src gate_nbias vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 30 pA
+xgate_nbias_diode gate_nbias gate_nbias nbias nbias sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; twelve filter devices
+xgate_nbias_pre gate_nbias_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
+xgate_nbias_pre_sw gate_nbias boost_b gate_nbias_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xgate_nsink_src gate_nsink vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 30 pA
+xgate_nsink_diode gate_nsink gate_nsink nsink nsink sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; twelve filter devices
+xgate_nsink_pre gate_nsink_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
+xgate_nsink_pre_sw gate_nsink boost_b gate_nsink_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xgate_cn_src gate_cn vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 30 pA
+xgate_cn_diode gate_cn gate_cn cn_raw cn_raw sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; twelve filter devices
+xgate_cn_pre gate_cn_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
+xgate_cn_pre_sw gate_cn boost_b gate_cn_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xgate_pbias_src gate_pbias vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 30 pA
+xgate_pbias_diode gate_pbias gate_pbias pbias pbias sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; twelve filter devices
+xgate_pbias_pre gate_pbias_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
+xgate_pbias_pre_sw gate_pbias boost_b gate_pbias_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xgate_fb_src gate_fb vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 30 pA
+xgate_fb_diode gate_fb gate_fb fb_raw fb_raw sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; four filter devices
+xgate_fb_pre gate_fb_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
+xgate_fb_pre_sw gate_fb boost_b gate_fb_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xgate_ref_src gate_ref vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 30 pA
+xgate_ref_diode gate_ref gate_ref ref_raw ref_raw sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; four filter devices
+xgate_ref_pre gate_ref_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
+xgate_ref_pre_sw gate_ref boost_b gate_ref_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+
+* Filter the lines
+* Tie the switch bodies to the line and the filter device bodies to the raw node
+* (isolated wells), so that no junction leaks onto a held line. The p switch
+* cancels the charge that the n switch leaves on the line at release.
+xvbn_res nsink gate_nsink vbn nsink sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; filter device
+xvbn_swn nsink hold vbn vbn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvbn_swp nsink hold_b vbn vbn sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvbn_cap vbn vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 ; 0.8 pF, pole near 20 Hz
+xvsf_res nfollow gate_nbias vsf nfollow sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; filter device
+xvsf_swn nfollow hold vsf vsf sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvsf_swp nfollow hold_b vsf vsf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvsf_cap vsf vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; 0.2 pF
+xvota_res nfollow gate_nbias vota nfollow sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; filter device
+xvota_swn nfollow hold vota vota sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvota_swp nfollow hold_b vota vota sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvota_cap vota vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; 0.2 pF
+xvcn_res cn_raw gate_cn vcn cn_raw sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; filter device
+xvcn_swn cn_raw hold vcn vcn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvcn_swp cn_raw hold_b vcn vcn sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvcn_cap vcn vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; 0.2 pF
+xvbp_res pbias gate_pbias vbp pbias sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; filter device
+xvbp_swn pbias hold vbp vbp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvbp_swp pbias hold_b vbp vbp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvbp_cap vbp vdd sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF, pole near 30 Hz
+xvfb_res fb_raw gate_fb vfb fb_raw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; filter device
+xvfb_swn fb_raw hold vfb vfb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvfb_swp fb_raw hold_b vfb vfb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvfb_cap vfb vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF beside 0.6 pF of reset gates
+xvref_res ref_raw gate_ref vref ref_raw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; filter device
+xvref_swn ref_raw hold vref vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvref_swp ref_raw hold_b vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
+xvref_cap vref vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
+
+.ends bias
