@@ -12,7 +12,7 @@ setup:
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
 
-check: test mip signoff pending
+check: test mip signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -29,8 +29,12 @@ signoff:
 budget:
 	$(PYTHON) budget/enc.py
 
+NOISE_RUN := build/signoff/channel.sim.noise/spec/noise/tt
+
 noise-compare:
-	signoff sim signoff/channel.toml noise --corner tt | tee build/noise_tt.log
+	signoff sim signoff/channel.toml noise --corner tt
+	cat $(NOISE_RUN)/run.log > build/noise_tt.log
+	$(PYTHON) benches/noise_shares.py $(NOISE_RUN) >> build/noise_tt.log
 	$(PYTHON) budget/enc.py compare build/noise_tt.log
 
 pending:

@@ -30,11 +30,11 @@ C_WIRE = 20e-15
 I_LEAK = 0.5e-9
 I_PEDESTAL = 30e-12
 N_PZ = 50
-R1 = 800e3
-R2 = 2.6e6
+R1 = 505e3
+R2 = 2.0e6
 I_M1 = 3.0e-6
 CF_UNIT_SIDE = 3.4
-C2_PLATE_SIDE = 13.7
+C2_PLATE_SIDE = 12.5
 RES_WIDTH = 0.35
 
 # Shaper assumptions (V/rtHz, Hz, Ohm, F)

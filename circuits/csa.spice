@@ -23,8 +23,9 @@ xmcp h vcp src vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation
-* dominant pole at h; about 80 degrees of loop margin at rest
-xcc h vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* dominant pole at h, 200 fF. 100 fF gave 78 degrees at rest but a 17 %
+* overshoot of fb on a full-scale hit, when the reset current raises the loop gain.
+xcc h vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * follower
 * low-Vt and wide so that h stays below vdd - 0.3 V at 1.62 V; 2 uA
@@ -45,8 +46,8 @@ xmf_b mf_mid vfb fb vss sky130_fd_pr__nfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pole-zero network
-* 50 copies of the mf stack and 50 units of cf, so the pz current is 50 times
-* the reset current
+* 50 copies of the mf stack (same units, same gate and source) and 50 units
+* of cf, so the pz current is 50 times the reset current and C1 is 50 Cf
 xmpz1a pz vfb pz_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpz1b pz_mid1 vfb fb vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpz2a pz vfb pz_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

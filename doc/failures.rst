@@ -14,8 +14,9 @@ by a large inductor in a fixture at tt, crossed unity at 36 MHz with 44 degrees
 of margin, and a 30000 e hit made ``fb`` ring between 0.05 V and 1.0 V for
 more than a microsecond. The cause is that the cascode node ``h`` carried only
 its own parasitics, so the loop bandwidth reached the fold and follower poles.
-A 100 fF MIM from ``h`` to ``vss`` now sets the dominant pole. Tian's probe in
-the ``stability`` bench gives about 73 degrees at tt.
+A MIM from ``h`` to ``vss`` now sets the dominant pole (100 fF at first,
+200 fF since the entry on full-scale overshoot below). Tian's probe in the
+``stability`` bench gives 83 degrees at tt.
 
 Power-up kick limit-cycled
 --------------------------
@@ -59,10 +60,59 @@ folded-cascode sources 29.1 e and the channel 121.3 e in all.
 Full-scale hits compressed by the reset's drain voltage
 -------------------------------------------------------
 
-The ``linearity`` bench at tt, with the stand-in bias, gave 0.70 % and the
+The ``linearity`` bench at tt, with a stand-in bias of ideal sources, gave 0.70 % and the
 30000 e peak 3 % below ten times the 3000 e peak. In weak inversion a 1/4 unit
 of ``mf`` gains 9.6 % of current over 0.7 V of drain voltage, and a full-scale
 hit raises the drain voltage of ``mf`` by 0.2 V while that of ``mpz`` hardly
 moves, so the ratio of the two left 50. ``mf`` and each ``mpz`` are now a
 stack of two 1/4 units, whose drain dependence is 4.9 % over the same range,
 and the same bench gives 0.22 %.
+
+Cascode gate noise worth 50 e
+-----------------------------
+
+With the bias cell in place, the ``noise`` bench at tt gave 130 e. Replacing
+``vcn`` by a noiseless source in a scratch deck brought it to 119 e, so the
+unfiltered cascode gate line carried about 50 e. Its noise moves ``fold``, and
+the output conductance of M1 and of the sink turns that into signal current.
+The same deck showed ``fold`` at 0.41 V, which left the new sink (saturation
+voltage about 0.45 V) at the edge of triode and made it worse. ``vcn`` now has
+a filter device and fast-charge switches like ``vbn``, and its divider has
+eight long triode units instead of four, so ``fold`` rests at 0.61 V at tt.
+The ``noise`` bench then gave 118.6 e.
+
+Replica of the reset device released unsettled at ss_cold
+---------------------------------------------------------
+
+The first whole ``signoff run`` missed two rows at ss_cold: ``startup`` read
+50.9 us against 50 us, and ``enc`` printed no figure, because the operating
+point of the ``noise`` bench differed from the powered-up transient by 8.6 mV
+at ``out``. A transient at ss_cold showed the replica node of ``vfb`` at
+0.94 V when the fast-charge switches opened at 45 us, against 1.08 V settled:
+50 replica stacks at 26 nA could not charge the ``vfb`` line and the 51 reset
+stacks in time once the reference had started late. The replica now runs at
+about 100 nA, which sets ``fb`` about 50 mV above ``fb_level``. The next run
+gave 41.9 us at ss_cold and an operating point within 0.1 mV of the transient.
+
+Full-scale overshoot of fb
+--------------------------
+
+With 100 fF at ``h`` the small-signal margin was 78 degrees, but a 30000 e hit
+drove ``fb`` 0.223 V down against 0.191 V for Q / Cf, and ``in`` dipped 3 mV
+below its rest level on the way back. The reset current raises the loop gain
+during a large hit. The compensation is now 200 fF, and ``fb_overshoot_pct``
+of the ``stability`` bench reads 6.6 % at tt.
+
+Peaking time moved by the slower preamplifier
+---------------------------------------------
+
+The larger compensation made the peaking time at code 1 1.08 us at tt, and
+the trim search chose code 2. Every piece of R1 and R2 was shortened by 6.5 %,
+and code 1 now gives 1.035 us.
+
+Long minimum-width devices stop the ss corner
+---------------------------------------------
+
+The kit's ss corner ends ngspice with "Pclm is not positive" for an nfet or
+pfet of W=0.42 and L of 19 um or more. Every such device is now 18.7 um long
+or shorter.
