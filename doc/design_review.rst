@@ -66,7 +66,8 @@ README.
      - moderate
      - Follower at 2 uA, M1 at 3 uA, dominant pole of 200 fF at ``h``.
      - Rows ``csa_phase_margin`` and ``linearity``; ``fb_overshoot_pct``
-       printed by ``stability``.
+       printed by ``stability`` (6.6 % at tt against Q / Cf; it was 17 % with
+       100 fF, see the design failures).
    * - 7
      - ``pz`` - ``fb`` shrinks during a large hit and at high leakage, so
        Mpz can leave saturation and the cancellation fails.
@@ -74,7 +75,10 @@ README.
      - ``pz`` - ``fb`` of about 0.33 V at rest; Mf and Mpz are stacks of two
        long units, which also halves their drain-voltage dependence.
      - Rows ``linearity`` and ``recovery``; ``full_pz_fb_min_v`` printed by
-       ``function``. The high-leakage case waits for the leakage run.
+       ``function``. Still open at ff_hot, where ``vref`` falls with
+       temperature faster than ``fb`` and ``pz`` - ``fb`` is 0.19 V at rest
+       and during a full-scale hit (the rows hold). The high-leakage case
+       waits for the leakage run.
    * - 8
      - Mf and Mpz at the kit's minimum width would make their ratio alone
        worth 13 to 19 mV of baseline sigma.
