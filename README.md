@@ -103,7 +103,7 @@ Open items are listed in `signoff/pending`: the Verilog-A model and its row, the
 
 ## Known limits of this cut
 
-- At ff_hot `pz` - `fb` rests at 0.19 V and falls to 0.19 V during a full-scale hit (`function` bench), because `vref` falls with temperature faster than `fb`. Mpz stays saturated, but with less margin than the 0.35 V of the plan.
+- At ff_hot `pz` - `fb` rests at 0.19 V and falls to 0.19 V during a full-scale hit (`function` bench), because `vref` falls with temperature faster than `fb`. Mpz stays saturated, but with less margin than the 0.35 V aimed for.
 - At ff_hot `in` rests only 0.13 V below `vdd`, which leaves the pedestal and kick devices near the edge of saturation.
 - The bias cell ties the bodies of its filter switches and pseudo-resistors to their own nodes. In layout these NMOS devices need isolated p-wells (deep n-well).
 - The timer capacitors of the bias cell have no discharge path, so a restart after a short supply dip is not handled.
