@@ -190,7 +190,7 @@ xref_shift2 ref_raw ref_raw fb_level vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 
 xref_shift3 ref_raw ref_raw fb_level vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one of four, weak inversion, 0.35 V shift
 xref_shift4 ref_raw ref_raw fb_level vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one of four, weak inversion, 0.35 V shift
 xlevel_src fb_level pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 90 nA stiffens fb_level
-xlevel fb_level fb_level vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18 ; 0.50 V at 0.19 uA
+xlevel fb_level fb_level vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18 ; 0.51 V at 0.24 uA
 
 * Boost at power-up
 xboost_fb_src boost_fb_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA slews fb_raw and its 2 pF
