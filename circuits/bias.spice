@@ -3,7 +3,7 @@
 .subckt bias vdd vss vbp vcp vcn vbn vsf vfb vref vota vped
 
 * Set the reference current
-xcore_ndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.42 uA at the sink's L, trimmed for 4.0 uA there
+xcore_ndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; core diode, 0.42 uA per branch
 xcore_k1 pbias nbias rsense vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one of four units, K = 4
 xcore_k2 pbias nbias rsense vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one of four units, K = 4
 xcore_k3 pbias nbias rsense vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one of four units, K = 4
