@@ -79,110 +79,20 @@ xcp_triode2 cp_high vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11.4 ad=0.1218 
 xcp_cap vcp vdd sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; 0.2 pF against kickback
 
 * Replicate the reset device
-* Run 50 copies of the mf stack at about four times its rest current, so fb
-* sits about 50 mV above fb_level. A slower replica was still charging the vfb
+* Run 50 copies of the mf stack, diode-connected, at about four times its rest
+* current, so fb sits about 50 mV above fb_level. A slower replica was still charging the vfb
 * line and the 51 reset stacks when the fast-charge switches opened at ss.
 xfb_src fb_raw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 100 nA, so fb_raw settles before the lines are released at ss
-xfb_rep01a fb_raw fb_raw fb_mid01 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep01b fb_mid01 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep02a fb_raw fb_raw fb_mid02 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep02b fb_mid02 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep03a fb_raw fb_raw fb_mid03 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep03b fb_mid03 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep04a fb_raw fb_raw fb_mid04 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep04b fb_mid04 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep05a fb_raw fb_raw fb_mid05 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep05b fb_mid05 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep06a fb_raw fb_raw fb_mid06 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep06b fb_mid06 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep07a fb_raw fb_raw fb_mid07 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep07b fb_mid07 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep08a fb_raw fb_raw fb_mid08 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep08b fb_mid08 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep09a fb_raw fb_raw fb_mid09 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep09b fb_mid09 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep10a fb_raw fb_raw fb_mid10 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep10b fb_mid10 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep11a fb_raw fb_raw fb_mid11 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep11b fb_mid11 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep12a fb_raw fb_raw fb_mid12 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep12b fb_mid12 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep13a fb_raw fb_raw fb_mid13 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep13b fb_mid13 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep14a fb_raw fb_raw fb_mid14 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep14b fb_mid14 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep15a fb_raw fb_raw fb_mid15 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep15b fb_mid15 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep16a fb_raw fb_raw fb_mid16 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep16b fb_mid16 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep17a fb_raw fb_raw fb_mid17 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep17b fb_mid17 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep18a fb_raw fb_raw fb_mid18 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep18b fb_mid18 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep19a fb_raw fb_raw fb_mid19 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep19b fb_mid19 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep20a fb_raw fb_raw fb_mid20 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep20b fb_mid20 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep21a fb_raw fb_raw fb_mid21 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep21b fb_mid21 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep22a fb_raw fb_raw fb_mid22 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep22b fb_mid22 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep23a fb_raw fb_raw fb_mid23 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep23b fb_mid23 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep24a fb_raw fb_raw fb_mid24 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep24b fb_mid24 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep25a fb_raw fb_raw fb_mid25 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep25b fb_mid25 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep26a fb_raw fb_raw fb_mid26 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep26b fb_mid26 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep27a fb_raw fb_raw fb_mid27 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep27b fb_mid27 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep28a fb_raw fb_raw fb_mid28 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep28b fb_mid28 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep29a fb_raw fb_raw fb_mid29 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep29b fb_mid29 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep30a fb_raw fb_raw fb_mid30 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep30b fb_mid30 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep31a fb_raw fb_raw fb_mid31 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep31b fb_mid31 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep32a fb_raw fb_raw fb_mid32 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep32b fb_mid32 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep33a fb_raw fb_raw fb_mid33 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep33b fb_mid33 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep34a fb_raw fb_raw fb_mid34 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep34b fb_mid34 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep35a fb_raw fb_raw fb_mid35 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep35b fb_mid35 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep36a fb_raw fb_raw fb_mid36 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep36b fb_mid36 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep37a fb_raw fb_raw fb_mid37 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep37b fb_mid37 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep38a fb_raw fb_raw fb_mid38 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep38b fb_mid38 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep39a fb_raw fb_raw fb_mid39 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep39b fb_mid39 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep40a fb_raw fb_raw fb_mid40 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep40b fb_mid40 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep41a fb_raw fb_raw fb_mid41 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep41b fb_mid41 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep42a fb_raw fb_raw fb_mid42 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep42b fb_mid42 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep43a fb_raw fb_raw fb_mid43 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep43b fb_mid43 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep44a fb_raw fb_raw fb_mid44 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep44b fb_mid44 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep45a fb_raw fb_raw fb_mid45 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep45b fb_mid45 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep46a fb_raw fb_raw fb_mid46 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep46b fb_mid46 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep47a fb_raw fb_raw fb_mid47 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep47b fb_mid47 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep48a fb_raw fb_raw fb_mid48 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep48b fb_mid48 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep49a fb_raw fb_raw fb_mid49 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep49b fb_mid49 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
-xfb_rep50a fb_raw fb_raw fb_mid50 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one of 50 stacks like mf, about 2 nA
-xfb_rep50b fb_mid50 fb_raw fb_level vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lower unit of the stack
+xfb_rep01 fb_raw fb_raw fb_level vss bias_reset_stack_5
+xfb_rep06 fb_raw fb_raw fb_level vss bias_reset_stack_5
+xfb_rep11 fb_raw fb_raw fb_level vss bias_reset_stack_5
+xfb_rep16 fb_raw fb_raw fb_level vss bias_reset_stack_5
+xfb_rep21 fb_raw fb_raw fb_level vss bias_reset_stack_5
+xfb_rep26 fb_raw fb_raw fb_level vss bias_reset_stack_5
+xfb_rep31 fb_raw fb_raw fb_level vss bias_reset_stack_5
+xfb_rep36 fb_raw fb_raw fb_level vss bias_reset_stack_5
+xfb_rep41 fb_raw fb_raw fb_level vss bias_reset_stack_5
+xfb_rep46 fb_raw fb_raw fb_level vss bias_reset_stack_5
 xref_src1 ref_raw pbias ref_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, 43 nA
 xref_src2 ref_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
 xref_shift1 ref_raw ref_raw fb_level vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one of four, weak inversion, 0.35 V shift
@@ -286,3 +196,20 @@ xvref_swp ref_raw hold_b vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 xvref_cap vref vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
 
 .ends bias
+
+* Reset replica unit
+* The same four-device stack as Mf and each Mpz in the csa cell.
+.subckt bias_reset_stack drain gate source body
+xm1 drain gate mid1 body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2 mid1 gate mid2 body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3 mid2 gate mid3 body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 mid3 gate source body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bias_reset_stack
+
+.subckt bias_reset_stack_5 drain gate source body
+x1 drain gate source body bias_reset_stack
+x2 drain gate source body bias_reset_stack
+x3 drain gate source body bias_reset_stack
+x4 drain gate source body bias_reset_stack
+x5 drain gate source body bias_reset_stack
+.ends bias_reset_stack_5
