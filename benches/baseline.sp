@@ -1,18 +1,6 @@
-* Baseline bench: idle output after power-up
+* Baseline bench
 
-.include ../circuits/channel.spice
-.include detector.spice
-
-vdd vdd 0 pwl(0 0 10u {vdd})
-vtp0 tp0_drive 0 pwl(0 0 10u {vdd})
-rtp0 tp0_drive tp0 1k
-vtp1 tp1 0 0
-
-vdet det 0 2.5
-xdet in det detector
-
-xch in out tp0 tp1 vdd 0 channel
-cload out 0 0.5p
+.include setup.spice
 
 .save v(out)
 .tran 20n 60u

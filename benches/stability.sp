@@ -1,4 +1,4 @@
-* Stability bench: both loops at every trim code
+* Stability bench
 
 .include ../circuits/channel.spice
 .include detector.spice
@@ -36,22 +36,10 @@ vinject inn sum dc 0 ac 0
 let csa_worst = 360
 let shaper_worst = 360
 foreach code 0 1 2 3
-  if $code = 0
-    alterparam tp0=0
-    alterparam tp1=0
-  end
-  if $code = 1
-    alterparam tp0=1
-    alterparam tp1=0
-  end
-  if $code = 2
-    alterparam tp0=0
-    alterparam tp1=1
-  end
-  if $code = 3
-    alterparam tp0=1
-    alterparam tp1=1
-  end
+  let bit1 = floor($code / 2)
+  let bit0 = $code - 2 * bit1
+  alterparam tp0 = $&bit0
+  alterparam tp1 = $&bit1
   reset
 
   * preamplifier loop, Tian's two injections

@@ -30,6 +30,7 @@ C_WIRE = 20e-15
 I_LEAK = 0.5e-9
 I_PEDESTAL = 30e-12
 N_PZ = 50
+N_MPZ = 56
 R1 = 505e3
 R2 = 2.0e6
 I_M1 = 3.0e-6
@@ -661,17 +662,17 @@ def build_budget(fits, m1, cf):
     detector = enc_shot(I_LEAK, TAU)
     i_mf = I_LEAK + I_PEDESTAL
     mf_shot = enc_shot(i_mf, TAU)
-    mpz_shot = enc_shot(N_PZ * i_mf / N_PZ**2, TAU)
+    mpz_shot = enc_shot(N_MPZ * i_mf / N_PZ**2, TAU)
     pedestal = enc_shot(I_PEDESTAL, TAU)
 
-    # Add Mf flicker and the N Mpz copies referred by 1/N
+    # Add Mf flicker and the Mpz copies, referred by the charge gain N
     def reset_flicker_density(freq):
-        return mf.gm**2 * mf.coefficient / freq**mf.alpha * (1 + N_PZ / N_PZ**2)
+        return mf.gm**2 * mf.coefficient / freq**mf.alpha * (1 + N_MPZ / N_PZ**2)
 
     reset_flicker = enc_parallel_spectrum(reset_flicker_density, TAU)
     reset = quadrature(mf_shot, mpz_shot, pedestal, reset_flicker)
     details += [("reset", "Mf shot, leakage and pedestal", mf_shot),
-                ("reset", f"Mpz shot, {N_PZ} copies", mpz_shot),
+                ("reset", f"Mpz shot, {N_MPZ} copies", mpz_shot),
                 ("reset", "pedestal shot", pedestal),
                 ("reset", "Mf and Mpz flicker", reset_flicker)]
 

@@ -198,12 +198,10 @@ xvref_cap vref vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
 .ends bias
 
 * Reset replica unit
-* The same four-device stack as Mf and each Mpz in the csa cell.
+* The same two-device stack as Mf and each Mpz in the csa cell.
 .subckt bias_reset_stack drain gate source body
-xm1 drain gate mid1 body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2 mid1 gate mid2 body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3 mid2 gate mid3 body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 mid3 gate source body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 drain gate mid body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2 mid gate source body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_reset_stack
 
 .subckt bias_reset_stack_5 drain gate source body

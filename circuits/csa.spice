@@ -40,18 +40,17 @@ xcf in fb sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xmf in vfb fb vss csa_reset_stack
 
 * Cancel the pole-zero
-* Each Mpz stack copies Mf and each C1 unit copies Cf, so pz carries 50 times
-* the reset current and C1 is 50 Cf.
-xmpz01 pz vfb fb vss csa_reset_stack_5
-xmpz06 pz vfb fb vss csa_reset_stack_5
-xmpz11 pz vfb fb vss csa_reset_stack_5
-xmpz16 pz vfb fb vss csa_reset_stack_5
-xmpz21 pz vfb fb vss csa_reset_stack_5
-xmpz26 pz vfb fb vss csa_reset_stack_5
-xmpz31 pz vfb fb vss csa_reset_stack_5
-xmpz36 pz vfb fb vss csa_reset_stack_5
-xmpz41 pz vfb fb vss csa_reset_stack_5
-xmpz46 pz vfb fb vss csa_reset_stack_5
+* Each Mpz stack carries about 0.956 of the Mf current at rest, because its
+* drain sits at pz (0.3 V of Vds) and that of Mf at in (about 1 V). Against the
+* 50 C1 units, 56 Mpz stacks give the least undershoot after a hit at tt,
+* ss_cold and ff_hot, so the count is set by that sweep rather than by C1.
+xmpz01 pz vfb fb vss csa_reset_stack_8
+xmpz09 pz vfb fb vss csa_reset_stack_8
+xmpz17 pz vfb fb vss csa_reset_stack_8
+xmpz25 pz vfb fb vss csa_reset_stack_8
+xmpz33 pz vfb fb vss csa_reset_stack_8
+xmpz41 pz vfb fb vss csa_reset_stack_8
+xmpz49 pz vfb fb vss csa_reset_stack_8
 xc1_01 pz fb csa_mim_unit_5
 xc1_06 pz fb csa_mim_unit_5
 xc1_11 pz fb csa_mim_unit_5
@@ -99,23 +98,23 @@ cwire_pz pz vss 20f
 .ends csa
 
 * Reset unit
-* Four 1/4 devices in series in weak-inversion saturation. Mf sees about 0.9 V
-* of drain voltage and each Mpz about 0.3 V, and the stack of four holds their
-* current ratio within about 2 % over that difference (3.5 % for two in series).
+* Two 1/4 devices in series in weak-inversion saturation. The stack halves the
+* drain-voltage dependence of one device.
 .subckt csa_reset_stack drain gate source body
-xm1 drain gate mid1 body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2 mid1 gate mid2 body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3 mid2 gate mid3 body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 mid3 gate source body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 drain gate mid body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2 mid gate source body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends csa_reset_stack
 
-.subckt csa_reset_stack_5 drain gate source body
+.subckt csa_reset_stack_8 drain gate source body
 x1 drain gate source body csa_reset_stack
 x2 drain gate source body csa_reset_stack
 x3 drain gate source body csa_reset_stack
 x4 drain gate source body csa_reset_stack
 x5 drain gate source body csa_reset_stack
-.ends csa_reset_stack_5
+x6 drain gate source body csa_reset_stack
+x7 drain gate source body csa_reset_stack
+x8 drain gate source body csa_reset_stack
+.ends csa_reset_stack_8
 
 * Pole-zero capacitor units
 .subckt csa_mim_unit_5 top bottom
