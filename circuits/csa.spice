@@ -2,40 +2,41 @@
 
 .subckt csa in amp_out fb pz vdd vss vbp vcp vcn vbn vsf vfb vped
 
-* input device
-* low-Vt for headroom; 45/0.5 at 3 uA is the series-noise optimum of the
-* budget sweep, and in sits about 0.3 V below vdd
+* Sense the detector
+* Low-Vt for headroom. 45/0.5 at 3 uA is the series-noise optimum of the
+* budget sweep.
 xm1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=8
 + ad=6.5 as=7.3 pd=52 ps=59
 
-* folded cascode
-* sink deep in strong inversion (Vdsat about 0.4 V), so its gm and noise
-* stay low against M1; 4 uA
+* Fold the input current
+* The 4 uA sink works deep in strong inversion (Vdsat about 0.4 V), so its gm
+* and noise stay low against M1.
 xmsink fold vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascode, 1 uA, short for a fast fold node
+* short cascode for a fast fold node, 1 uA
 xmcn h vcn fold vss sky130_fd_pr__nfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* load source, 1 uA, long for output resistance
+* long load source for output resistance, 1 uA
 xmsrc src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcp h vcp src vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* compensation
-* dominant pole at h, 200 fF. 100 fF gave 78 degrees at rest but a 17 %
-* overshoot of fb on a full-scale hit, when the reset current raises the loop gain.
+* Set the dominant pole at h
+* 100 fF gave 78 degrees at rest but a 17 % overshoot of fb on a full-scale
+* hit, when the reset current raises the loop gain, so it is 200 fF.
 xcc h vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* follower
-* low-Vt and wide so that h stays below vdd - 0.3 V at 1.62 V; 2 uA
+* Drive fb
+* The 2 uA follower is low-Vt and wide so that h stays below vdd - 0.3 V at
+* 1.62 V.
 xmsf vdd h amp_out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsfb amp_out vsf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Feed back the charge
-* one 25 fF unit, top plate on in
+* Cf is one 25 fF unit with its top plate on in.
 xcf in fb sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xmf in vfb fb vss csa_reset_stack
 
@@ -62,18 +63,18 @@ xc1_36 pz fb csa_mim_unit_5
 xc1_41 pz fb csa_mim_unit_5
 xc1_46 pz fb csa_mim_unit_5
 
-* pedestal
-* about 30 pA into in, so mf stays biased with no detector leakage
+* Add the pedestal
+* About 30 pA into in keeps Mf biased with no detector leakage.
 xmped in vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* power-up kick
+* Kick the loop at power-up
 * fold sits near vdd only while the loop is railed with in low. The detector
 * then lets kick_gate fall and a current-limited kick charges in. At rest fold
 * is about 0.6 V and the detector holds kick_gate high.
 xmkd kick_detect fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 80 nA up against about 40 nA down, so kick_gate rises at a set rate
+* about 80 nA up against 40 nA down, so kick_gate rises at a set rate
 xmkdl kick_gate vbp kick_detect vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmkp1 kick_gate vsf kick_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=18
