@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test mip signoff budget noise-compare pending clean
+.PHONY: setup check test mip signoff budget noise-compare crossings pending clean
 
 setup:
 	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
@@ -32,10 +32,23 @@ budget:
 NOISE_RUN := build/signoff/channel.sim.noise/spec/noise/tt
 
 noise-compare:
-	signoff sim signoff/channel.toml noise --corner tt
+	signoff sim signoff/channel.toml noise --corner tt --schematic
 	cat $(NOISE_RUN)/run.log > build/noise_tt.log
 	$(PYTHON) benches/noise_shares.py $(NOISE_RUN) >> build/noise_tt.log
 	$(PYTHON) budget/enc.py compare build/noise_tt.log
+
+CROSSING_CORNERS := ss_cold,ss_cold_rc_low,ff_hot,ff_hot_rc_high
+CROSSING_BENCHES := pulse startup restart function
+
+crossings:
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench at $(CROSSING_CORNERS), temp 0 and 70 C, vdd 1.62 and 1.98 V"; \
+		signoff sim signoff/channel.toml $$bench --corner $(CROSSING_CORNERS) \
+			--at temp=0,70 --at vdd=1.62,1.98 --out build/crossings/$$bench \
+			> build/crossings/$$bench.log 2>&1 || status=1; \
+		cat build/crossings/$$bench.log; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

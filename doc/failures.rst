@@ -1,10 +1,13 @@
 Design failures
 ===============
 
-Each entry is a failure met while the channel was designed, with its cause and
-its fix. Every figure names the run that made it. Runs marked "fixture" used a
-scratch testbench in which the bias cell was replaced by ideal sources and
-diode-connected devices; they are not part of the repository.
+The charge channel is a folded-cascode preamplifier with a biased-MOS reset,
+a pole-zero network of scaled reset copies, a trimmed CR-RC shaper and a
+self-biased reference. The failures below were met while it was designed, each
+with its cause and its fix, and every figure names the run that made it. Runs
+marked "fixture" used a scratch testbench in which the bias cell was replaced
+by ideal sources and diode-connected devices; they are not part of the
+repository.
 
 Preamplifier loop rang on a full-scale hit
 ------------------------------------------
@@ -116,3 +119,27 @@ Long minimum-width devices stop the ss corner
 The kit's ss corner ends ngspice with "Pclm is not positive" for an nfet or
 pfet of W=0.42 and L of 19 um or more. Every such device is now 18.7 um long
 or shorter.
+
+Pole-zero undershoot from the reset's drain voltage
+---------------------------------------------------
+
+With 50 Mpz stacks against 50 C1 units, the ``recovery`` bench at tt
+(``signoff sim signoff/channel.toml recovery --corner tt``, schematic) showed
+an undershoot of 1.70 % of the peak after a 3000 e hit and 1.08 % after a
+30000 e hit. Each Mpz stack sits at about 0.3 V of drain voltage and Mf at
+about 1 V, and an operating point of one stack at those voltages gave an Mpz
+current of 0.952, 0.956 and 0.961 times the Mf current at ss 0 C, tt and
+ff 70 C. Three fixes were tried on the same bench.
+
+1. Stacks of four units instead of two raised the ratio to 0.977 at tt, but
+   the undershoot only fell to 1.39 % and 0.98 %, and every channel transient
+   took more than twice as long (3 min 58 s against 1 min 45 s for the four
+   runs of the ``pulse`` bench). The stacks were taken back to two units.
+2. 52 and 54 Mpz stacks against the same 50 C1 units gave 0.98 % and 0.83 %,
+   then 0.37 % and 0.60 % at tt. At 54 the undershoot was still 0.89 % and
+   0.84 % at ff_hot. The count therefore has to cover more than the current
+   ratio, by about 3 %. That share was found by the sweep and is not
+   explained by the ratio alone.
+3. 56 Mpz stacks give no undershoot after a 3000 e hit and 0.62 % after a
+   30000 e hit at tt and ff_hot, and 0.17 % at ss_cold, with the residual
+   15 us after a full-scale hit below 0.03 %. This is the design.
