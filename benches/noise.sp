@@ -17,6 +17,9 @@ rsupply_value supply_value 0 1meg
 .tran 20n 68u 0 20n
 
 .control
+let op_out_error_mv = 1e3
+let op_fb_error_mv = 1e3
+
 * Hold supply and trim levels static for the operating point
 op
 let supply = v(supply_value)
