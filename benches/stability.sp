@@ -14,7 +14,8 @@ rtp1 tp1_drive tp1 1k
 
 vdet det 0 2.5
 xdet in det detector
-isig det in dc 0 pulse(0 267n 5u 2n 2n 16n 1)
+isig det in dc 0 pwl(0 0 2u 0 2.002u 26.7n 2.018u 26.7n 2.02u 0
++ 8u 0 8.002u 267n 8.018u 267n 8.02u 0)
 
 * channel opened at its two joints, wired as in the channel cell
 xcsa in amp_out fb pz vdd 0 vbp vcp vcn vbn vsf vfb vped csa
@@ -83,18 +84,22 @@ end
 echo "csa_pm_deg = $&csa_worst"
 echo "shaper_pm_deg = $&shaper_worst"
 
-* fb edge of a full-scale hit at code 1, against the ideal step Q / Cf
+* Compare the fb edge of a full-scale hit with ten times that of a MIP
+* The MIP edge stands in for Q / Cf, because the extracted core keeps no
+* capacitor names.
 alterparam tp0=1
 alterparam tp1=0
 reset
-tran 1n 8u 0 1n
-let hit = time gt 5u
-let fb_rest = v(fb)[0]
-let drop = fb_rest - vecmin(v(fb) + 10 * (1 - hit))
-let ideal = 267n * 18n / @c.xcsa.xcf.c1[capacitance]
-let fb_overshoot_pct = 100 * (drop / ideal - 1)
-echo "fb_step_v = $&drop"
-echo "fb_ideal_step_v = $&ideal"
+tran 1n 14u 0 1n
+let small = (time gt 2u) * (time lt 8u)
+let large = time gt 8u
+let small_rest = mean(v(fb) * (time gt 1.5u) * (time lt 2u)) / mean((time gt 1.5u) * (time lt 2u))
+let large_rest = mean(v(fb) * (time gt 7.5u) * (time lt 8u)) / mean((time gt 7.5u) * (time lt 8u))
+let small_drop = small_rest - vecmin(v(fb) + 10 * (1 - small))
+let large_drop = large_rest - vecmin(v(fb) + 10 * (1 - large))
+let fb_overshoot_pct = 100 * (large_drop / (10 * small_drop) - 1)
+echo "fb_mip_step_v = $&small_drop"
+echo "fb_step_v = $&large_drop"
 echo "fb_overshoot_pct = $&fb_overshoot_pct"
 .endc
 
