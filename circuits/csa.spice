@@ -90,12 +90,6 @@ xmklim kick_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18
 xmkick in kick_gate kick_src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads
-cwire_in in vss 10f
-cwire_h h vss 5f
-cwire_fb fb vss 20f
-cwire_pz pz vss 20f
-
 .ends csa
 
 * Reset unit
