@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test mip signoff budget noise-compare pending clean
+.PHONY: setup check test mip layout signoff budget noise-compare pending clean
 
 setup:
 	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
@@ -12,13 +12,25 @@ setup:
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
 
-check: test mip signoff
+check: test mip layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 mip:
 	signoff sim signoff/channel.toml function --corner tt
+
+# The csa core is drawn by its script into build/layout. A stale .mag would be
+# painted over, so the folder is emptied first.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa.tcl </dev/null >magic.log 2>&1 \
+		|| { tail -5 magic.log; exit 1; }
+	@test -s build/layout/csa.gds || { echo "layout: build/layout/csa.gds was not written"; exit 1; }
+	@grep "^floorplan" build/layout/magic.log
 
 signoff:
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \

@@ -578,7 +578,7 @@ select top cell
 writeall force
 gds write csa
 
-puts "floorplan: mid $mid, reset array [expr {$reset_right - $reset_left}] x [expr {$reset_rows * $unit_pitch_y}] um, capacitor array [expr {$mim_right - $mim_left}] um wide"
+puts [format "floorplan: cell %.1f x %.1f um, reset array %.1f x %.1f um, capacitor array %.1f x %.1f um" $cell_right [expr {$pz_bus_high + 0.4}] [expr {$reset_right - $reset_left}] [expr {$reset_rows * $unit_pitch_y}] [expr {$mim_right - $mim_left}] [expr {2 * $mim_half_height}]]
 
 } message]} {
     puts stderr "layout/csa.tcl failed: $message"
