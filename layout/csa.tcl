@@ -215,12 +215,13 @@ set reset_half_height [expr {$reset_rows * $unit_pitch_y / 2.0}]
 set mim_half_height [expr {($mim_rows - 1) * $mim_pitch_y / 2.0 + $mim_plate_half}]
 set array_half [expr {max($reset_half_height, $mim_half_height)}]
 set vss_rail_y 0.6
+set bus_pitch 2.3
 set pz_bus_low 1.7
-set fb_bus_low 3.0
+set fb_bus_low [expr {$pz_bus_low + $bus_pitch}]
 set plate_clearance 1.2
 set mid [expr {max($fb_bus_low + $bus_width / 2.0 + $plate_clearance + $array_half, 31.5)}]
 set fb_bus_high [expr {$mid + $array_half + $plate_clearance + $bus_width / 2.0}]
-set pz_bus_high [expr {$fb_bus_high + 1.3}]
+set pz_bus_high [expr {$fb_bus_high + $bus_pitch}]
 
 set reset_left 25.0
 set reset_bottom [expr {$mid - $reset_rows * $unit_pitch_y / 2.0}]
@@ -290,7 +291,17 @@ foreach row [list 0 [expr {$reset_rows - 1}]] {
 for {set column 0} {$column < $reset_columns} {incr column} {
     set drain [expr {[unit_x $column] - $strip_offset}]
     set source [expr {[unit_x $column] + $strip_offset}]
-    vwire m2 $drain $pz_bus_low $pz_bus_high
+    if {$column == $reset_centre_column} {
+        # Step the pz line aside over the Mf drain, which is in
+        set aside [expr {$drain + 0.9}]
+        vwire m2 $drain $pz_bus_low [expr {$mid - 1.0}]
+        hwire m2 [expr {$mid - 1.0}] $drain $aside
+        vwire m2 $aside [expr {$mid - 1.0}] [expr {$mid + 1.0}]
+        hwire m2 [expr {$mid + 1.0}] $drain $aside
+        vwire m2 $drain [expr {$mid + 1.0}] $pz_bus_high
+    } else {
+        vwire m2 $drain $pz_bus_low $pz_bus_high
+    }
     vwire m2 $source $fb_bus_low $fb_bus_high
     foreach y [list $pz_bus_low $pz_bus_high] { via 2 $drain $y }
     foreach y [list $fb_bus_low $fb_bus_high] { via 2 $source $y }
@@ -303,10 +314,16 @@ for {set column 0} {$column < $reset_columns} {incr column} {
 }
 
 # Take the Mf drain out to in between the columns
+# in crosses the array on a thin metal4 line over the ring above the Mf row,
+# where it meets the pz and fb lines only at right angles.
 set mf_drain [expr {[unit_x $reset_centre_column] - $strip_offset}]
 set mf_stack [expr {[unit_x $reset_centre_column] - $unit_pitch_x / 2.0}]
+set in_track [expr {$mid + $unit_pitch_y / 2.0}]
 hwire m1 $mid $mf_stack $mf_drain
-stack $mf_stack $mid 1 5
+via 1 $mf_stack $mid
+via 2 $mf_stack $mid
+vwire m3 $mf_stack $mid $in_track 0.3
+via 3 $mf_stack $in_track
 
 # Place the capacitor array
 # The centre row holds Cf between four dummies tied to vss, which lie under
@@ -349,15 +366,16 @@ for {set column 0} {$column < $mim_columns} {incr column} {
     set x [site_x $column]
     rect m4 [expr {$x + $mim_top_right - 0.1}] [expr {$mid - 0.5}] [expr {$x + $mim_strip_x}] [expr {$mid + 0.5}]
     if {$column < $mim_centre_column} {
-        set reach [expr {$column == 0 ? $left_strap : [site_x [expr {$column - 1}]] + $mim_strip_x}]
-        rect m4 $reach [expr {$mid - 0.5}] [expr {$x + $mim_top_left + 0.1}] [expr {$mid + 0.5}]
+        set reach [expr {$column == 0 ? $left_strap - 0.3 : [site_x [expr {$column - 1}]] + $mim_strip_x}]
+        rect m4 $reach [expr {$mid - 0.6}] [expr {$x + $mim_top_left + 0.1}] [expr {$mid + 0.3}]
     } else {
-        set reach [expr {$column == $mim_columns - 1 ? $right_strap : [site_x [expr {$column + 1}]] + $mim_top_left + 0.1}]
-        rect m4 [expr {$x + $mim_strip_x}] [expr {$mid - 0.5}] $reach [expr {$mid + 0.5}]
+        set reach [expr {$column == $mim_columns - 1 ? $right_strap + 0.3 : [site_x [expr {$column + 1}]] + $mim_top_left + 0.1}]
+        rect m4 [expr {$x + $mim_strip_x}] [expr {$mid - 0.6}] $reach [expr {$mid + 0.3}]
     }
 }
-stack $left_strap $mid 2 4
-stack $right_strap $mid 2 4
+set strap_tap [expr {$mid - 0.15}]
+stack $left_strap $strap_tap 2 4
+stack $right_strap $strap_tap 2 4
 vwire m2 $left_strap $vss_rail_y [expr {[unit_y [expr {$reset_rows - 1}]] + $unit_pitch_y / 2.0}] 0.6
 vwire m2 $right_strap $vss_rail_y $mid 0.6
 
@@ -406,7 +424,7 @@ via 2 22.25 [ly 40.6]
 # Wire M1: gate on top, fold on the odd strips, vdd on the even ones
 set m1_stack 8.1
 hwire m1 [pad_y m1 top] [expr {[gate_x m1 0] - 0.23}] 8.3 0.23
-stack $m1_stack [pad_y m1 top] 1 5
+stack $m1_stack [pad_y m1 top] 1 4
 foreach index {1 3 5 7} { strip_via m1 $index 1.835 }
 hwire m2 [ly 30.2] [strip_x m1 1] 10.9 0.36
 via 2 10.9 [ly 30.2]
@@ -553,10 +571,17 @@ via 2 3.5 $vss_rail_y
 rect m3 15.0 0.2 16.0 [ly 6.5]
 via 2 15.5 $vss_rail_y
 
-# Route in from Cf to Mf and on to M1 on metal5
+# Route in from M1 across the reset array on metal4, then over the dummies to Cf on metal5
+set in_jog [expr {$reset_left - 0.4}]
+set in_rise [expr {($reset_right + $mim_left) / 2.0 + 0.5}]
+hwire m4 $mid $m1_stack $in_jog 0.3
+vwire m4 $in_jog $mid $in_track 0.3
+hwire m4 $in_track $in_jog $in_rise 0.3
+via 4 $in_rise $in_track
+vwire m5 $in_rise $in_track $mid 1.6
 set cf_x [expr {[site_x $mim_centre_column] - 0.73}]
 via 4 $cf_x $mid
-hwire m5 $mid $m1_stack $cf_x 1.6
+hwire m5 $mid $in_rise $cf_x 1.6
 
 # Label the ports in the schematic's order
 port_label in m2 11.5 $mid 1
