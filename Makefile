@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test mip signoff budget noise-compare crossings pending clean
+.PHONY: setup check test mip layout signoff budget noise-compare crossings pending clean
 
 setup:
 	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
@@ -12,13 +12,25 @@ setup:
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
 
-check: test mip signoff
+check: test layout mip signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-mip:
+mip: layout
 	signoff sim signoff/channel.toml function --corner tt
+
+# The csa core is drawn by its script into build/layout. A stale .mag would be
+# painted over, so the folder is emptied first.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa.tcl </dev/null >magic.log 2>&1 \
+		|| { tail -5 magic.log; exit 1; }
+	@test -s build/layout/csa.gds || { echo "layout: build/layout/csa.gds was not written"; exit 1; }
+	@grep "^floorplan" build/layout/magic.log
 
 signoff:
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
@@ -31,7 +43,7 @@ budget:
 
 NOISE_RUN := build/signoff/channel.sim.noise/spec/noise/tt
 
-noise-compare:
+noise-compare: layout
 	signoff sim signoff/channel.toml noise --corner tt --schematic
 	cat $(NOISE_RUN)/run.log > build/noise_tt.log
 	$(PYTHON) benches/noise_shares.py $(NOISE_RUN) >> build/noise_tt.log
@@ -40,7 +52,7 @@ noise-compare:
 CROSSING_CORNERS := ss_cold,ss_cold_rc_low,ff_hot,ff_hot_rc_high
 CROSSING_BENCHES := pulse startup restart function
 
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		echo "== $$bench at $(CROSSING_CORNERS), temp 0 and 70 C, vdd 1.62 and 1.98 V"; \
