@@ -1,5 +1,6 @@
 Shaper output noise
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Run from this folder, whose .spiceinit finds the kit under $PDK_ROOT
+.lib sky130.lib.spice tt
 .include ../../circuits/shaper.spice
 
 * KLU breaks .noise

@@ -1,5 +1,6 @@
 Shaper pulse response
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Run from this folder, whose .spiceinit finds the kit under $PDK_ROOT
+.lib sky130.lib.spice tt
 .include ../../circuits/shaper.spice
 .options noinit
 
@@ -15,8 +16,8 @@ vtp0 tp0 0 1.8
 vtp1 tp1 0 0
 
 * Preamplifier stand-in
-* It has no rise time and no wiring on pz, so the peak comes about 0.03 us
-* earlier and about 4 % higher than in the channel.
+* It has no rise time, no wiring on pz and a fixed tail bias, so at tt the
+* peak comes about 0.1 us earlier and about 3 % higher than in the channel.
 * One plate with the area of the 50 units of C1
 vfb fb 0 0.5
 xc1 fb pz sky130_fd_pr__cap_mim_m3_1 w=24.952 l=24.952
