@@ -10,7 +10,7 @@
 * code 3.
 
 * R1, pz to sum
-* 29.9 kOhm units, 658 kOhm at code 1 against C1 of 1.26 pF
+* 28.7 kOhm units, 631 kOhm at code 1 against C1 of 1.26 pF
 xr1_01 pz r1_01 vss shaper_r1_unit
 xr1_02 r1_01 r1_02 vss shaper_r1_unit
 xr1_03 r1_02 r1_03 vss shaper_r1_unit
@@ -48,7 +48,7 @@ xr1_30 r1_29 r1_30 vss shaper_r1_unit
 xr1_31 r1_30 sum vss shaper_r1_unit
 
 * R2, out to sum
-* 116 kOhm units, 2.55 MOhm at code 1 against C2
+* 120 kOhm units, 2.64 MOhm at code 1 against C2
 xr2_01 out r2_01 vss shaper_r2_unit
 xr2_02 r2_01 r2_02 vss shaper_r2_unit
 xr2_03 r2_02 r2_03 vss shaper_r2_unit
@@ -105,8 +105,9 @@ xinv1n tp1_b tp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xinv1p tp1_b tp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Feedback capacitor
-* one plate, 0.32 pF, about 52 mV/fC at the channel peak; bottom plate on out
-xc2 sum out sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+* One 0.30 pF plate with its bottom plate on out. It gives 53 mV/fC at tt
+* with the drawn preamplifier, whose extracted Cf is about 7 % above 25 fF.
+xc2 sum out sky130_fd_pr__cap_mim_m3_1 w=12.0 l=12.0
 
 * OTA
 * The tail is 1.5 times the follower sink, about 3.1 uA at tt. The OTA pole
@@ -122,9 +123,9 @@ xout out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4
 
 * Resistor units
 .subckt shaper_r1_unit a b body
-xr a b body sky130_fd_pr__res_high_po w=0.35 l=29.2
+xr a b body sky130_fd_pr__res_high_po w=0.35 l=28.0
 .ends shaper_r1_unit
 
 .subckt shaper_r2_unit a b body
-xr a b body sky130_fd_pr__res_high_po w=0.35 l=116.0
+xr a b body sky130_fd_pr__res_high_po w=0.35 l=120.3
 .ends shaper_r2_unit

@@ -2,11 +2,11 @@ Design review
 =============
 
 The channel plan was reviewed before any circuit existed, by reviewers who saw
-only the specification and the plan. A second reading of the plan added one
-case. The table keeps each finding, the fix that the design carries and the
-row or run that covers it. Rows named here are rows of the sign-off
-configuration ``signoff/channel.toml``; their latest figures are in the
-README.
+only the specification and the plan, and the first cut was reviewed again from
+its netlists and from runs outside CI. The tables keep each finding, the fix
+that the design carries and the row or run that covers it. Rows named here are
+rows of the sign-off configuration ``signoff/channel.toml``, and their latest
+figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ README.
      - moderate
      - Units 1 um wide and 4 um long, in stacks of two.
      - Row ``baseline_mismatch`` (30 samples).
-   * - 9
+   * - 8a
      - Bias filters well below 10 kHz cannot settle within the 50 us
        start-up limit; ``vbn`` would still be 8 % low at 50 us.
      - serious
