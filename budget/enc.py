@@ -31,11 +31,11 @@ I_LEAK = 0.5e-9
 I_PEDESTAL = 30e-12
 N_PZ = 50
 N_MPZ = 56
-R1 = 505e3
-R2 = 2.0e6
+R1 = 631e3
+R2 = 2.64e6
 I_M1 = 3.0e-6
 CF_UNIT_SIDE = 3.4
-C2_PLATE_SIDE = 12.5
+C2_PLATE_SIDE = 12.0
 RES_WIDTH = 0.35
 
 # Shaper assumptions (V/rtHz, Hz, Ohm, F)
@@ -73,7 +73,7 @@ M1_DRAIN = 0.3
 
 # Peaking time and trim
 PEAKING_TT = 1.02e-6
-TRIM_SCALES = (1.12, 1.00, 0.88, 0.76)
+TRIM_SCALES = (31 / 22, 1.00, 25 / 22, 16 / 22)
 TT_CODE = 1
 
 # Budget rows
