@@ -1,7 +1,9 @@
-* Startup bench: reference and output settling after a supply ramp
+* Startup bench: channel awake after a supply ramp, against its operating point
 
 .include ../circuits/channel.spice
 .include detector.spice
+
+.csparam supply = {vdd}
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vtp0 tp0_drive 0 pwl(0 0 10u {vdd})
@@ -14,37 +16,60 @@ xdet in det detector
 xch in out tp0 tp1 vdd 0 channel
 cload out 0 0.5p
 
-.save v(out) v(xch.xbias.rsense)
-.tran 20n 200u
+.save v(out) v(xch.fb) v(xch.xbias.rsense)
+.tran 50n 100u
 
 .control
+echo "running the supply ramp to 100 us"
 run
+set ramp_plot = $curplot
 
-* settled values over the last 10 us
-let last = time gt 190u
-let ref_final = mean(v(xch.xbias.rsense) * last) / mean(last)
-let out_final = mean(v(out) * last) / mean(last)
-echo "ref_final_v = $&ref_final"
-echo "out_final_v = $&out_final"
-
-* last time outside each band
-let ref_out = abs(v(xch.xbias.rsense) - ref_final) gt (0.05 * abs(ref_final))
-let out_out = abs(v(out) - out_final) gt 1e-3
-let ref_us = vecmax(ref_out * time) * 1e6
-let out_us = vecmax(out_out * time) * 1e6
-echo "reference_settle_us = $&ref_us"
-echo "out_settle_us = $&out_us"
-
-* a reference that never started prints no figure
-if ref_final > 0.02
-  if ref_us > out_us
-    let startup_us = ref_us
-  else
-    let startup_us = out_us
-  end
-  echo "startup_us = $&startup_us"
+* Find the operating point with static supply and trim
+echo "running the operating point"
+alter vdd dc = $&supply
+alter vtp0 dc = $&supply
+op
+strcmp op_missing $curplot $ramp_plot
+if $op_missing = 0
+  echo "operating point did not converge"
 else
-  echo "reference did not start"
+  set ref_op = $&v(xch.xbias.rsense)
+  set out_op = $&v(out)
+  set fb_op = $&v(xch.fb)
+  setplot $ramp_plot
+  let ref_op = $ref_op
+  let out_op = $out_op
+  let fb_op = $fb_op
+  echo "op_reference_v = $&ref_op"
+  echo "op_out_v = $&out_op"
+  echo "op_fb_v = $&fb_op"
+  let ref_end = v(xch.xbias.rsense)[length(time) - 1]
+  echo "end_reference_v = $&ref_end"
+
+  * Find when each signal last left its band
+  let ref_outside = abs(v(xch.xbias.rsense) - ref_op) gt (0.05 * abs(ref_op))
+  let out_outside = abs(v(out) - out_op) gt 1m
+  let fb_outside = abs(v(xch.fb) - fb_op) gt 5m
+  let reference_settle_us = vecmax(ref_outside * time) * 1e6
+  let out_settle_us = vecmax(out_outside * time) * 1e6
+  let fb_settle_us = vecmax(fb_outside * time) * 1e6
+  echo "reference_settle_us = $&reference_settle_us"
+  echo "out_settle_us = $&out_settle_us"
+  echo "fb_settle_us = $&fb_settle_us"
+
+  * Print no figure for a reference that is off in either run
+  if (ref_op < 0.02) or (ref_end < 0.02)
+    echo "reference did not start"
+  else
+    let startup_us = reference_settle_us
+    if out_settle_us > startup_us
+      let startup_us = out_settle_us
+    end
+    if fb_settle_us > startup_us
+      let startup_us = fb_settle_us
+    end
+    echo "startup_us = $&startup_us"
+  end
 end
 .endc
 

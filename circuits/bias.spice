@@ -13,34 +13,70 @@ xcore_pmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.43 l=4 ad=0.1247 a
 xcore_res rsense vss vss sky130_fd_pr__res_high_po w=0.35 l=195 ; about 180 kOhm for 0.42 uA per branch
 
 * Start the core
-* Pull kick up until timer_a is charged. Once the core runs, xstart_sense holds
+* Pull kick up while timer_a is low. Once the core runs, xstart_sense holds
 * kick low and xstart carries no current.
-xstart pbias kick nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, only tips the core
+xstart pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, pulls the core on
 xstart_sense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; outruns the pull-up
 xstart_pull kick timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up
 
-* Time the power-up
-xtimer_a_src timer_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 80 nA from the reference
-xtimer_a_cap timer_a vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF, boost ends near 14 us
+* Sense the core current
+* A copy of the core current pulls core_good up against a chain whose gates are
+* at vdd. The core stops below about 1.4 V of supply while the chain only weakens,
+* so core_good falls on a supply dip as well as on a core that drops out.
+xgood_src core_good pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about twice the chain current
+xgood_kick core_good kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink01 core_good vdd good_mid1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 20 in series
+xgood_sink02 good_mid1 vdd good_mid2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink03 good_mid2 vdd good_mid3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink04 good_mid3 vdd good_mid4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink05 good_mid4 vdd good_mid5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink06 good_mid5 vdd good_mid6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink07 good_mid6 vdd good_mid7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink08 good_mid7 vdd good_mid8 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink09 good_mid8 vdd good_mid9 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink10 good_mid9 vdd good_mid10 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink11 good_mid10 vdd good_mid11 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink12 good_mid11 vdd good_mid12 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink13 good_mid12 vdd good_mid13 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink14 good_mid13 vdd good_mid14 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink15 good_mid14 vdd good_mid15 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink16 good_mid15 vdd good_mid16 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink17 good_mid16 vdd good_mid17 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink18 good_mid17 vdd good_mid18 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink19 good_mid18 vdd good_mid19 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgood_sink20 good_mid19 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Re-arm the timers
+* Empty both timer capacitors while core_good is low, so that a restart after a
+* dip runs the same sequence as a power-up.
+xrearm_p rearm core_good vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so core_good trips near 0.6 V
+xrearm_n rearm core_good vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrearm_a timer_a rearm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrearm_b timer_b rearm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Time the boost
+xtimer_a_src timer_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtimer_a_cap timer_a vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
 xboost_p boost timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xboost_n boost timer_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xboost_b_p boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xboost_b_n boost_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
-* Feed timer_b from a grounded gate. A pbias mirror would kick the core when
-* timer_b reaches vdd after the lines are released.
-xtimer_b_src1 timer_b_feed vss timer_b_mid1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
-xtimer_b_src2 timer_b_mid1 vss timer_b_mid2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
-xtimer_b_src3 timer_b_mid2 vss timer_b_mid3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
-xtimer_b_src4 timer_b_mid3 vss timer_b_mid4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
-xtimer_b_src5 timer_b_mid4 vss timer_b_mid5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
-xtimer_b_src6 timer_b_mid5 vss timer_b_mid6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
-xtimer_b_src7 timer_b_mid6 vss timer_b_mid7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
-xtimer_b_src8 timer_b_mid7 vss timer_b_mid8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
-xtimer_b_src9 timer_b_mid8 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nine in series give about 80 nA
-xtimer_b_gate timer_b boost timer_b_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, starts timer_b after the boost
-xtimer_b_cap timer_b vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 1.25 pF, hold ends near 26 us
-xhold_p hold timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
-xhold_n hold timer_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
+xfb_boost_n fb_boost timer_a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, so the fb boost ends first
+xfb_boost_p fb_boost timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfb_boost_b_p fb_boost_b fb_boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfb_boost_b_n fb_boost_b fb_boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpedestal_boost_p pedestal_boost timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, so it trips after the boost
+xpedestal_boost_n pedestal_boost timer_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Time the hold
+* timer_b is held empty while boosting and then charges from the reference.
+xtimer_b_src1 timer_b_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, from the reference
+xtimer_b_src2 timer_b_feed pbias timer_b_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
+xtimer_b_gate timer_b boost timer_b_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xtimer_b_clear timer_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xtimer_b_cap vdd timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xhold_p hold timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_n hold timer_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_b_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xhold_b_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 
@@ -103,10 +139,12 @@ xlevel_src fb_level pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 
 xlevel fb_level fb_level vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18 ; 0.51 V at 0.24 uA
 
 * Boost at power-up
-xboost_fb_src boost_fb_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA slews fb_raw and its 2 pF
-xboost_fb_sw fb_raw boost_b boost_fb_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xboost_fb_src boost_fb_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA slews fb_raw and the reset gates
+xboost_fb_sw fb_raw fb_boost_b boost_fb_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
 xboost_ref_src boost_ref_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA slews ref_raw and vref
 xboost_ref_sw ref_raw boost_b boost_ref_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xboost_level boost_level_feed fb_level vss vss sky130_fd_pr__nfet_01v8 w=35.2 l=4 ad=10.21 as=10.21 pd=71.1 ps=71.1 ; four times xlevel, so both boosts lift fb_level little
+xboost_level_sw fb_level boost boost_level_feed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
 
 * Make the pedestal gate
 * Use L=2 units at four times the pedestal density, because an L=8 diode at 30 pA
@@ -130,8 +168,8 @@ xped_diode15 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0
 xped_diode16 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
 xped_sink1 vped fb_level ped_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=13.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, 1.8 nA off xlevel
 xped_sink2 ped_sink fb_level vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=13.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
-xped_pre_src ped_pre nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.1 uA pulls vped down while boosting
-xped_pre_sw vped boost ped_pre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xped_pre_src ped_pre nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.1 uA pulls vped down while boosting
+xped_pre_sw vped pedestal_boost ped_pre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
 
 * Bias the filter gates
 * Each gate sits one 30 pA diode drop above its raw node. A filter device a twelfth
