@@ -10,7 +10,7 @@ xcore_k3 pbias nbias rsense vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.
 xcore_k4 pbias nbias rsense vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one of four units, K = 4
 xcore_pdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.43 l=4 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 ; 0.42 uA at the source's L, trimmed for 1.0 uA there
 xcore_pmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.43 l=4 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 ; equal branch currents
-xcore_res rsense vss vss sky130_fd_pr__res_high_po w=0.35 l=195 ; about 180 kOhm for 0.42 uA per branch
+xcore_res rsense vss vss sky130_fd_pr__res_high_po w=0.35 l=195 ; about 195 kOhm for 0.42 uA per branch
 
 * Start the core
 * Pull kick up while timer_a is low. Once the core runs, xstart_sense holds
@@ -22,8 +22,9 @@ xstart_pull kick timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 a
 * Sense the core current
 * A copy of the core current pulls core_good up against a chain whose gates are
 * at vdd. The core stops below about 1.4 V of supply while the chain only weakens,
-* so core_good falls on a supply dip as well as on a core that drops out.
-xgood_src core_good pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about twice the chain current
+* so core_good falls on a dip as well as on a core that drops out. kick also pulls
+* core_good down, because the chain alone cannot hold it low while vdd returns.
+xgood_src core_good pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.34 uA in saturation against 0.2 uA in the chain at tt
 xgood_kick core_good kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgood_sink01 core_good vdd good_mid1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 20 in series
 xgood_sink02 good_mid1 vdd good_mid2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -55,27 +56,30 @@ xrearm_a timer_a rearm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 xrearm_b timer_b rearm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Time the boost
-xtimer_a_src timer_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtimer_a_cap timer_a vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
+* The fb boost ends first and the pedestal boost last, so vfb is settling while
+* the pedestal still pulls fb down. fb can fall again only at the leakage rate.
+xtimer_a_src timer_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 70 nA at tt
+xtimer_a_cap timer_a vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, boost ends about 9 us after the core starts at tt
 xboost_p boost timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xboost_n boost timer_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xboost_b_p boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xboost_b_n boost_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
-xfb_boost_n fb_boost timer_a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, so the fb boost ends first
+xfb_boost_n fb_boost timer_a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong lvt, so the fb boost ends first
 xfb_boost_p fb_boost timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfb_boost_b_p fb_boost_b fb_boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfb_boost_b_n fb_boost_b fb_boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpedestal_boost_p pedestal_boost timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, so it trips after the boost
+xpedestal_boost_p pedestal_boost timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, so the pedestal boost ends last
 xpedestal_boost_n pedestal_boost timer_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Time the hold
-* timer_b is held empty while boosting and then charges from the reference.
+* timer_b is held empty while boosting and then charges from the reference. Its
+* source kicks pbias when timer_b reaches vdd, after the release.
 xtimer_b_src1 timer_b_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, from the reference
 xtimer_b_src2 timer_b_feed pbias timer_b_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
 xtimer_b_gate timer_b boost timer_b_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
 xtimer_b_clear timer_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xtimer_b_cap vdd timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xhold_p hold timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtimer_b_cap vdd timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; gate capacitor, no MIM corner, hold lasts about 20 us at tt
+xhold_p hold timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the hold trips near the NMOS threshold, earlier when hot
 xhold_n hold timer_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_b_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xhold_b_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
@@ -116,9 +120,8 @@ xcp_cap vcp vdd sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; 0.2 pF against kickba
 
 * Replicate the reset device
 * Run 50 copies of the mf stack, diode-connected, at about four times its rest
-* current, so fb sits about 50 mV above fb_level. A slower replica was still charging the vfb
-* line and the 51 reset stacks when the fast-charge switches opened at ss.
-xfb_src fb_raw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 100 nA, so fb_raw settles before the lines are released at ss
+* current, so fb sits about 45 mV above fb_level.
+xfb_src fb_raw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 100 nA
 xfb_rep01 fb_raw fb_raw fb_level vss bias_reset_stack_5
 xfb_rep06 fb_raw fb_raw fb_level vss bias_reset_stack_5
 xfb_rep11 fb_raw fb_raw fb_level vss bias_reset_stack_5
@@ -139,9 +142,9 @@ xlevel_src fb_level pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 
 xlevel fb_level fb_level vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18 ; 0.51 V at 0.24 uA
 
 * Boost at power-up
-xboost_fb_src boost_fb_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA slews fb_raw and the reset gates
+xboost_fb_src boost_fb_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 1 uA slews fb_raw and the reset gates
 xboost_fb_sw fb_raw fb_boost_b boost_fb_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xboost_ref_src boost_ref_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA slews ref_raw and vref
+xboost_ref_src boost_ref_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 1 uA slews ref_raw and vref
 xboost_ref_sw ref_raw boost_b boost_ref_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
 xboost_level boost_level_feed fb_level vss vss sky130_fd_pr__nfet_01v8 w=35.2 l=4 ad=10.21 as=10.21 pd=71.1 ps=71.1 ; four times xlevel, so both boosts lift fb_level little
 xboost_level_sw fb_level boost boost_level_feed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
@@ -150,52 +153,52 @@ xboost_level_sw fb_level boost boost_level_feed vss sky130_fd_pr__nfet_01v8 w=0.
 * Use L=2 units at four times the pedestal density, because an L=8 diode at 30 pA
 * per unit takes about 10 us to settle. The two lengths agree within 11 mV of gate
 * voltage at tt, ss and ff.
-xped_diode01 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode02 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode03 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode04 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode05 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode06 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode07 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode08 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode09 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode10 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode11 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode12 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode13 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode14 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode15 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_diode16 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.11 nA
-xped_sink1 vped fb_level ped_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=13.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, 1.8 nA off xlevel
+xped_diode01 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode02 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode03 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode04 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode05 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode06 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode07 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode08 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode09 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode10 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode11 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode12 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode13 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode14 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode15 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode16 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_sink1 vped fb_level ped_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=13.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, 2.2 nA off xlevel
 xped_sink2 ped_sink fb_level vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=13.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
-xped_pre_src ped_pre nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.1 uA pulls vped down while boosting
+xped_pre_src ped_pre nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.35 uA pulls vped down while boosting
 xped_pre_sw vped pedestal_boost ped_pre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
 
 * Bias the filter gates
-* Each gate sits one 30 pA diode drop above its raw node. A filter device a twelfth
-* of that diode is then about 10 GOhm, and a quarter (fb and ref) about 3.5 GOhm.
+* Each gate sits one 40 pA diode drop above its raw node. A filter device a twelfth
+* of that diode is then about 4.4 GOhm, and a quarter (fb and ref) about 2.2 GOhm.
 * The gates are precharged while boosting, so they settle from above.
-xgate_nbias_src gate_nbias vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 30 pA
+xgate_nbias_src gate_nbias vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
 xgate_nbias_diode gate_nbias gate_nbias nbias nbias sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; twelve filter devices
 xgate_nbias_pre gate_nbias_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
 xgate_nbias_pre_sw gate_nbias boost_b gate_nbias_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xgate_nsink_src gate_nsink vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 30 pA
+xgate_nsink_src gate_nsink vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
 xgate_nsink_diode gate_nsink gate_nsink nsink nsink sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; twelve filter devices
 xgate_nsink_pre gate_nsink_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
 xgate_nsink_pre_sw gate_nsink boost_b gate_nsink_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xgate_cn_src gate_cn vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 30 pA
+xgate_cn_src gate_cn vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
 xgate_cn_diode gate_cn gate_cn cn_raw cn_raw sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; twelve filter devices
 xgate_cn_pre gate_cn_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
 xgate_cn_pre_sw gate_cn boost_b gate_cn_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xgate_pbias_src gate_pbias vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 30 pA
+xgate_pbias_src gate_pbias vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
 xgate_pbias_diode gate_pbias gate_pbias pbias pbias sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; twelve filter devices
 xgate_pbias_pre gate_pbias_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
 xgate_pbias_pre_sw gate_pbias boost_b gate_pbias_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xgate_fb_src gate_fb vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 30 pA
+xgate_fb_src gate_fb vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
 xgate_fb_diode gate_fb gate_fb fb_raw fb_raw sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; four filter devices
 xgate_fb_pre gate_fb_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
 xgate_fb_pre_sw gate_fb boost_b gate_fb_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xgate_ref_src gate_ref vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 30 pA
+xgate_ref_src gate_ref vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
 xgate_ref_diode gate_ref gate_ref ref_raw ref_raw sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; four filter devices
 xgate_ref_pre gate_ref_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
 xgate_ref_pre_sw gate_ref boost_b gate_ref_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
@@ -207,7 +210,7 @@ xgate_ref_pre_sw gate_ref boost_b gate_ref_feed vdd sky130_fd_pr__pfet_01v8 w=0.
 xvbn_res nsink gate_nsink vbn nsink sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; filter device
 xvbn_swn nsink hold vbn vbn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
 xvbn_swp nsink hold_b vbn vbn sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
-xvbn_cap vbn vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 ; 0.8 pF, pole near 20 Hz
+xvbn_cap vbn vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 ; 0.8 pF, pole near 43 Hz
 xvsf_res nfollow gate_nbias vsf nfollow sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; filter device
 xvsf_swn nfollow hold vsf vsf sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
 xvsf_swp nfollow hold_b vsf vsf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
@@ -223,15 +226,15 @@ xvcn_cap vcn vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; 0.2 pF
 xvbp_res pbias gate_pbias vbp pbias sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; filter device
 xvbp_swn pbias hold vbp vbp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
 xvbp_swp pbias hold_b vbp vbp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
-xvbp_cap vbp vdd sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF, pole near 30 Hz
+xvbp_cap vbp vdd sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF, pole near 57 Hz
 xvfb_res fb_raw gate_fb vfb fb_raw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; filter device
 xvfb_swn fb_raw hold vfb vfb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
 xvfb_swp fb_raw hold_b vfb vfb sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
-xvfb_cap vfb vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF beside 0.6 pF of reset gates
+xvfb_cap vfb vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF beside about 1 pF of reset gates, pole near 47 Hz
 xvref_res ref_raw gate_ref vref ref_raw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; filter device
 xvref_swn ref_raw hold vref vref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
 xvref_swp ref_raw hold_b vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, least charge
-xvref_cap vref vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
+xvref_cap vref vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, pole near 70 Hz
 
 .ends bias
 
