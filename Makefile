@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test mip layout signoff budget noise-compare crossings pending clean
+.PHONY: setup check test mip layout signoff budget noise-compare crossings records pending clean
 
 setup:
 	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
@@ -60,6 +60,17 @@ crossings: layout
 			--at temp=0,70 --at vdd=1.62,1.98 --out build/crossings/$$bench \
 			> build/crossings/$$bench.log 2>&1 || status=1; \
 		cat build/crossings/$$bench.log; \
+	done; exit $$status
+
+# Supply events too long for CI, at ss_cold
+records: layout
+	@mkdir -p build/records
+	@status=0; for bench in dip_1v0 ramp_1ms drift_2ms; do \
+		corner=ss_cold; [ $$bench = drift_2ms ] && corner=tt; \
+		echo "== $$bench at $$corner"; \
+		signoff sim benches/records/records.toml $$bench --corner $$corner --out build/records/$$bench \
+			> build/records/$$bench.log 2>&1 || status=1; \
+		cat build/records/$$bench.log; \
 	done; exit $$status
 
 pending:

@@ -95,3 +95,83 @@ figures are in the README.
        ss_cold.
      - Rows ``startup`` and ``function`` at every corner; the bias bench
        ``benches/blocks/bias_startup.sp`` prints when each line settles.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists and from runs outside CI: the
+sign-off benches at the crossings of process, supply, temperature and
+passives, leakages from 0 to 5 nA, slow supply ramps, supply dips, a 5 ms idle
+run and the tail after a hit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - NMOS tap switches with their body at ``vss`` beside ``sum`` at
+       ``vref`` conduct about 1 MOhm at ss_cold, so the trim loses its range
+       there and ss at 1.62 V and 0 C with low passives peaks at 0.78 us. The
+       gain falls to 38.4 mV/fC at ff, 1.98 V and 70 C with high passives.
+     - serious
+     - CMOS transmission gates with their own gate inverters. R1 and R2 are
+       31 equal units with codes of 31, 22, 25 and 16 units, so the peaking
+       is set by R1 C1 and R2 C2. The OTA tail is 1.5 times the follower
+       sink and the OTA carries no load beyond ``out``, so it adds about
+       0.1 us. C2 is 0.30 pF for 53 mV/fC at tt with the drawn core.
+     - Rows ``peaking`` and ``gain`` at the five corners, including
+       ``ss_cold_rc_low`` and ``ff_hot_rc_high``; ``make crossings`` and
+       its recorded table in ``doc/crossings.rst``.
+   * - 10
+     - A supply dip leaves the filtered bias lines to recover through their
+       GOhm devices, because the power-on timer never re-arms (``out``
+       railed for 1.1 ms after a 20 us dip to 1.0 V at ss_cold).
+     - serious
+     - A copy of the core current against a chain of long devices at
+       ``vdd`` makes ``core_good``, which falls when the supply or the core
+       current drops and then empties both timer capacitors, so a restart
+       runs the power-up sequence again.
+     - Project row ``restart`` at the five corners (awake within 50 us of
+       the supply's return after a 5 us dip to 0 V). The recorded ss_cold
+       runs are described in ``doc/crossings.rst``.
+   * - 11
+     - The lines were released from their fast-charge switches away from
+       their DC values, so ``vfb``, ``fb`` and ``out`` kept moving for
+       milliseconds after ``startup`` read the channel awake.
+     - serious
+     - The ``vfb`` boost ends before the hold, so the replica settles
+       before the switches open, and the boost of ``fb_level`` is balanced
+       by a matching load.
+     - Row ``startup`` judged against the operating point of the same deck
+       (reference within 5 %, ``out`` within 1 mV, ``fb`` within 5 mV);
+       ``noise`` prints ``noise_op_error_mv`` and ``noise_op_fb_error_mv``
+       and gives no ENC beyond 1 mV and 5 mV.
+   * - 12
+     - Above about 1 nA of leakage the shaper baseline climbs and ``pz`` -
+       ``fb`` shrinks, so full scale no longer fits.
+     - serious beyond the rows
+     - The usable leakage range becomes a datasheet figure; a baseline
+       holder is the first addition beyond the specification.
+     - The recorded leakage run, not made yet (``leakage_run`` in
+       ``signoff/pending``).
+   * - 13
+     - Each Mpz unit carries 0.935 to 0.957 of the Mf current, so the
+       pole-zero residue leaves an undershoot of 1.7 % at tt and 2.3 % at
+       ff_hot.
+     - moderate
+     - 56 Mpz stacks against 50 C1 units (see the design failures for the
+       three attempts).
+     - ``undershoot_pct`` printed by ``recovery`` at every corner.
+   * - 14
+     - ``linearity``, ``recovery`` and ``function`` always ran code 1.
+     - moderate
+     - ``benches/trim.spice`` holds the trim search that every
+       peaking-dependent deck includes, so each deck finds and runs the code
+       of its corner.
+     - Rows ``linearity``, ``recovery``, ``function``, ``gain``,
+       ``peaking`` and ``enc``.

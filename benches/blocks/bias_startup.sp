@@ -34,7 +34,7 @@ xload_ota ota_drain vref tail_drain 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as
 vota_drain ota_drain 0 1.0
 
 * Load vfb with the reset stacks
-* Hang Mf and the 50 Mpz stacks on vfb, because they set its start-up time.
+* Hang Mf and the 56 Mpz stacks on vfb, because they set its start-up time.
 vfb_hold fb_hold 0 0.5
 vin_hold in_hold 0 1.5
 vpz_hold pz_hold 0 0.87
@@ -49,6 +49,8 @@ xload_mpz31 pz_hold vfb fb_hold 0 bias_reset_stack_5
 xload_mpz36 pz_hold vfb fb_hold 0 bias_reset_stack_5
 xload_mpz41 pz_hold vfb fb_hold 0 bias_reset_stack_5
 xload_mpz46 pz_hold vfb fb_hold 0 bias_reset_stack_5
+xload_mpz51 pz_hold vfb fb_hold 0 bias_reset_stack_5
+xload_mpz56 pz_hold vfb fb_hold 0 bias_reset_stack
 
 * Load vped
 vped_drain ped_drain 0 1.5
