@@ -49,6 +49,7 @@ noise-compare: layout
 	$(PYTHON) benches/noise_shares.py $(NOISE_RUN) >> build/noise_tt.log
 	$(PYTHON) budget/enc.py compare build/noise_tt.log
 
+JOBS ?= 8
 CROSSING_CORNERS := ss_cold,ss_cold_rc_low,ff_hot,ff_hot_rc_high
 CROSSING_BENCHES := pulse startup restart function
 
@@ -56,7 +57,7 @@ crossings: layout
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		echo "== $$bench at $(CROSSING_CORNERS), temp 0 and 70 C, vdd 1.62 and 1.98 V"; \
-		signoff sim signoff/channel.toml $$bench --corner $(CROSSING_CORNERS) \
+		signoff sim signoff/channel.toml $$bench --corner $(CROSSING_CORNERS) -j $(JOBS) \
 			--at temp=0,70 --at vdd=1.62,1.98 --out build/crossings/$$bench \
 			> build/crossings/$$bench.log 2>&1 || status=1; \
 		cat build/crossings/$$bench.log; \
