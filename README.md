@@ -3,37 +3,46 @@
 nene-pixel is the analog front-end channel of a SKY130 pixel readout chip for thin-film a-Si:H detectors. It reads a 0.2 pF pixel with 0.5 nA of leakage and turns each hit into a voltage pulse of about 1 us peaking whose height is the collected charge (3000 e for a minimum-ionizing particle). The channel is a PMOS-input folded-cascode charge preamplifier with a biased-MOS continuous reset, pole-zero cancellation by a scaled copy of the reset device, a CR-RC shaper built from res_high_po and MIM around a five-transistor OTA, and a beta-multiplier reference with start-up. It is hand-written SPICE on the kit's devices, with a noise budget in Python.
 
 ```
-              csa                                                     shaper
+              csa (drawn)                                             shaper
  detector   +----------------------------------------------+        +------------------------------+
  0.2 pF --- in -+- M1 (pfet lvt 45/0.5) - fold - cascode - h - follower - fb -+      vref -- (+)           |
  0.5 nA     |   +-- Cf 25 fF ----------------------------------------+ |      sum -- (-) OTA --+--- out
  hit        |   +-- Mf stack (gate vfb) -----------------------------+ |  C2 || R2 (trimmed)     |
             |   +-- kick, pedestal                                     |  |                     |
-            |                      50 Mpz stacks, C1 = 50 x Cf --- pz -+--- R1 (trimmed) -- sum  |
+            |             56 Mpz stacks, C1 = 50 x Cf ------------ pz -+--- R1 (trimmed) -- sum  |
             +----------------------------------------------+        +------------------------------+
- bias: beta multiplier with start-up, power-on timer, filtered mirrors, replica of Mf for vfb and vref
+ bias: beta multiplier with start-up, re-armed power-on timer, filtered mirrors, replica of Mf for vfb and vref
 ```
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml`, run on this machine on 2026-12-23 with every block simulated as its schematic (transistors with junction areas and estimated wire loads; no layout is drawn yet). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). The verdict of that run was SIGNOFF OPEN, because the model row is not built.
+The figures below come from `signoff run signoff/channel.toml -j 6`, run on this machine on 2026-12-23. The `csa` core is drawn (`layout/csa.tcl`) and every bench simulates its extracted netlist with capacitance; the shaper and the bias cell are simulated as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors), and the two crossings of passives against transistors, ss_cold_rc_low (ss, 1.62 V, 0 C, low passives) and ff_hot_rc_high (ff, 1.98 V, 70 C, high passives). The verdict was SIGNOFF OPEN, because the model row is not built.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| ENC (e rms) | at most 200 (stretch 140) | 117.2 | 123.2 | 114.9 |
-| Conversion gain (mV/fC) | 40 to 70 | 48.07 | 44.90 | 55.32 |
-| Peaking time (us) | 0.8 to 1.3 | 1.035 (code 1) | 1.210 (code 3) | 0.920 (code 0) |
-| Linearity, 300 to 30000 e (%) | at most 1 | 0.37 | 0.27 | 0.51 |
-| Residual 15 us after 30000 e (%) | at most 1 | 0.003 | 0.004 | 0.003 |
-| Baseline sigma, 30 mismatch samples (mV) | at most 15 | 7.07 | - | - |
-| Power (uW) | at most 22 at tt | 18.56 | - | - |
-| MIP peak after power-up (mV) | 19.2 to 33.6 | 23.10 | 20.92 | 26.11 |
-| Preamplifier phase margin (deg) | at least 60 | 83.0 | 82.7 | 83.6 |
-| Shaper phase margin (deg) | at least 60 | 122.2 | 124.1 | 117.0 |
-| Start-up (us) | at most 50 | 30.5 | 41.9 | 24.2 |
-| Model against transistors (%) | at most 5 | not built | not built | not built |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|
+| ENC (e rms) | at most 200 (stretch 140) | 127.6 | 123.1 | 124.8 | 125.9 | 133.7 |
+| Conversion gain (mV/fC) | 40 to 70 | 53.42 | 46.16 | 61.29 | 59.48 | 45.19 |
+| Peaking time (us) | 0.8 to 1.3 | 1.041 (code 1) | 0.969 (code 3) | 0.936 (code 2) | 1.017 (code 0) | 1.111 (code 3) |
+| Linearity, 300 to 30000 e (%) | at most 1 | 0.55 | 0.55 | 0.52 | 0.84 | 0.49 |
+| Residual 15 us after 30000 e (%) | at most 1 | 0.035 | 0.037 | 0.012 | 0.017 | 0.026 |
+| Baseline sigma, 30 mismatch samples (mV) | at most 15 | 8.81 | - | - | - | - |
+| Power (uW) | at most 22 at tt | 20.93 | - | - | - | - |
+| MIP peak after power-up (mV) | 19.2 to 33.6 | 25.67 | 22.19 | 29.45 | 28.59 | 21.72 |
+| Preamplifier phase margin (deg) | at least 60 | 80.8 | 80.4 | 81.5 | 86.8 | 79.7 |
+| Shaper phase margin (deg) | at least 60 | 105.0 | 104.4 | 106.5 | 104.7 | 106.2 |
+| Start-up (us) | at most 50 | 37.7 | 36.9 | 32.3 | 27.9 | 44.5 |
+| Restart after a 5 us dip to 0 V (us), project row | at most 50 | 29.5 | 29.4 | 24.7 | 21.1 | 39.2 |
+| Model against transistors (%) | at most 5 | not built | not built | not built | not built | not built |
 
-The full table, with its units and worst cases, is written to `build/signoff/channel/spec/table.md` by every run. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`signoff run signoff/csa.toml` judges the drawn core alone: DRC clean, LVS matched, 543 fF of extracted wiring, and a preamplifier phase margin of 80.7, 80.4 and 81.4 degrees at tt, ss_cold and ff_hot with the bias and shaper schematics beside it. The full table, with its units and worst cases, is written to `build/signoff/channel/spec/table.md` by every run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+| View | csa | shaper | bias |
+|---|---|---|---|
+| Schematic | yes | yes | yes |
+| Layout | drawn by `layout/csa.tcl` | not drawn | not drawn |
+| DRC, LVS | clean, matched | - | - |
+| Simulated in the channel rows | extracted (C) | schematic | schematic |
+| Verilog-A model | not built | not built | not built |
 
 ### Noise budget against .noise
 
@@ -53,11 +62,11 @@ The shaper is not an ideal CR-RC filter. Its OTA is loaded by 1.17 pF, so the cl
 
 ## Quick start
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Python 3 with numpy, and the `signoff` command, which is the project's sign-off and must be on `PATH`. Then:
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, Python 3 with numpy, and the `signoff` command, which is the project's sign-off and must be on `PATH`. Then:
 
 ```
 make setup      # installs the Python packages the project imports (numpy, pytest)
-make check      # unit tests, the MIP pulse at tt, then signoff run on each configuration
+make check      # unit tests, the drawn core, the MIP pulse at tt, then signoff run on each configuration
 ```
 
 `make mip` runs only the main job, the channel powered from zero with a 3000 e and a 30000 e hit at tt. `make budget` prints the noise budget and the corner peaking table, and `make noise-compare` the table above. `.ci/run` calls the same two commands and prints `signoff/pending`.
@@ -67,43 +76,51 @@ make check      # unit tests, the MIP pulse at tt, then signoff run on each conf
 | Port | Direction | Description |
 |---|---|---|
 | `in` | input | detector node; positive charge flows in |
-| `out` | output | shaped pulse, rests about 50 mV above `vref` at 0.5 nA of leakage; drives the next stage (0.5 pF) |
+| `out` | output | shaped pulse, rests about 75 mV above `vref` at 0.5 nA of leakage; drives the next stage (0.5 pF) |
 | `tp0`, `tp1` | input | static peaking-time trim, logic levels |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
-| Code (`tp1 tp0`) | R1 and R2 scale | Peaking at tt (us) |
-|---|---|---|
-| 0 (00) | 1.12 | 1.11 |
-| 1 (01) | 1.00 | 1.035 |
-| 2 (10) | 0.88 | 0.955 |
-| 3 (11) | 0.76 | 0.88 |
+| Code (`tp1 tp0`) | R1 and R2 units | Scale | Peaking at tt (us) | Gain at tt (mV/fC) |
+|---|---|---|---|---|
+| 0 (00) | 31 | 1.41 | 1.391 | 55.07 |
+| 1 (01) | 22 | 1.00 | 1.041 | 53.42 |
+| 2 (10) | 25 | 1.14 | 1.155 | 54.68 |
+| 3 (11) | 16 | 0.73 | 0.807 | 51.91 |
 
-The peaking times per code are from the `pulse` bench at tt, schematic. The OTA pole does not scale with the code, so the steps are smaller than the resistor steps. The `pulse` and `noise` benches choose the code nearest 1.02 us at each corner.
+`tp1` shorts six units of each chain and `tp0` nine, so code 2 lies between codes 0 and 1. The switches are CMOS transmission gates, which conduct at every corner. The peaking times and gains per code are from the `pulse` bench at tt in the run above. Every bench whose figure depends on the peaking (`pulse`, `noise`, `linearity`, `recovery`, `function`) includes `benches/trim.spice`, which powers the channel up at each code and keeps the code whose peaking lies nearest 1.02 us.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `circuits/csa.spice` | preamplifier: M1, folded cascode, follower, Cf, Mf, 50 Mpz stacks, C1, kick and pedestal |
-| `circuits/shaper.spice` | R1 and R2 with trim segments, C2, five-transistor OTA |
-| `circuits/bias.spice` | beta multiplier, start-up, power-on timer, filtered lines, replicas for `vfb` and `vref` |
+| `circuits/csa.spice` | preamplifier: M1, folded cascode, follower, Cf, Mf, 56 Mpz stacks, 50 C1 units, kick and pedestal |
+| `circuits/shaper.spice` | R1 and R2 with trim segments and transmission gates, C2, five-transistor OTA |
+| `circuits/bias.spice` | beta multiplier, start-up, re-armed power-on timer, filtered lines, replicas for `vfb` and `vref` |
 | `circuits/channel.spice` | the three cells joined, with the wire loads between them |
-| `benches/*.sp` | the sign-off benches, one for each row, and their measurement scripts |
+| `layout/csa.tcl` | the drawn `csa` core in Magic; `make layout` builds it into `build/layout` |
+| `benches/*.sp` | the sign-off benches, with `setup.spice` (supply, trim drive, detector, load) and `trim.spice` (trim search) that they share |
+| `benches/records/` | supply events too long for CI (`make records`) |
 | `benches/blocks/` | block benches for the bias and the shaper |
 | `budget/enc.py` | the noise budget |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | unit tests of the budget and the measurement scripts, and the planted faults |
-| `doc/` | design review and design failures |
+| `doc/` | layout note, crossings, design review and design failures |
 
 ## Sign-off
 
-`signoff run signoff/channel.toml` simulates every bench at every corner, runs the 30-sample mismatch run for the baseline, checks the locked copy of the limits, and plants each fault of `tests/faults/` in a copy of the project. The fault `startup_gate_grounded.patch` ties the gate of the reference's start-up device to `vss`, and must make the `startup` row fail. The locked limits in `signoff/channel.limits.toml` are a copy that is never edited.
+`signoff` is the project's sign-off tool and must be on `PATH`. `make check` builds the core from its script and then runs `signoff run` on each configuration in `signoff/`. Only a last line of SIGNOFF PASS is signed off.
 
-Open items are listed in `signoff/pending`: the Verilog-A model and its row, the drawn and extracted `csa` core with its own configuration, the faults that come with them, the runs at the crossings of the corners and at leakages from 0 to 5 nA, and the datasheet. Every row above is therefore judged on the schematic, not yet on an extracted layout.
+- `signoff/channel.toml` (kind `models`) simulates every bench at the five corners with the extracted core, runs the 30-sample mismatch run for the baseline, and plants `tests/faults/startup_gate_grounded.patch`, which ties the gate of the reference's start-up device to `vss` and must make the `startup` row fail. It adds the project row `restart` to the locked rows.
+- `signoff/csa.toml` (kind `analog`) runs DRC, LVS and extraction on the drawn core and its phase margin row at tt, ss_cold and ff_hot. It plants `tests/faults/mf_drain_via_open.patch`, which leaves out a via1 of the Mf drain and must fail LVS.
 
-## Known limits of this cut
+The locked limits in `signoff/*.limits.toml` are copies that are never edited. Open items are listed in `signoff/pending`: the Verilog-A model with its row and its fault, the leakage run and the datasheet, and the 1 ms supply ramp at ss_cold, which does not wake the channel (see the known limits).
 
-- At ff_hot `pz` - `fb` rests at 0.19 V and falls to 0.19 V during a full-scale hit (`function` bench), because `vref` falls with temperature faster than `fb`. Mpz stays saturated, but with less margin than the 0.35 V aimed for.
-- At ff_hot `in` rests only 0.13 V below `vdd`, which leaves the pedestal and kick devices near the edge of saturation.
+`make crossings` runs `pulse`, `startup`, `restart` and `function` at the ss and ff corners of both passive settings, each at 0 and 70 C and at 1.62 and 1.98 V. `doc/crossings.rst` keeps the table of the last run. `make records` runs the supply events that are too long for CI.
+
+## Known limits
+
+- A supply that ramps over 1 ms does not wake the channel at ss_cold within 1.2 ms. The power-on timers run out while the supply is still near 1.2 V, so the filtered lines are released before their raw nodes reach DC (`make records`, bench `ramp_1ms`). A 10 us ramp and a 20 us dip to 1.0 V are handled.
+- At ff_hot and ff_hot_rc_high `pz` - `fb` rests at 0.20 V and stays there during a full-scale hit (`function` bench), because `vref` falls with temperature faster than `fb`. Mpz stays saturated, but with less margin than the 0.35 V aimed for.
+- At the ff corners `in` rests only 0.13 V below `vdd`, which leaves the pedestal and kick devices near the edge of saturation.
 - The bias cell ties the bodies of its filter switches and pseudo-resistors to their own nodes. In layout these NMOS devices need isolated p-wells (deep n-well).
-- The timer capacitors of the bias cell have no discharge path, so a restart after a short supply dip is not handled.
+- Start-up at ff_hot_rc_high takes 44.5 us against the 50 us limit, because the hold timer's current follows the resistor corner.
