@@ -143,3 +143,61 @@ ff 70 C. Three fixes were tried on the same bench.
 3. 56 Mpz stacks give no undershoot after a 3000 e hit and 0.62 % after a
    30000 e hit at tt and ff_hot, and 0.17 % at ss_cold, with the residual
    15 us after a full-scale hit below 0.03 %. This is the design.
+
+Start-up device made the core look awake
+----------------------------------------
+
+With the start-up device injecting into ``nbias``, its own current lifted the
+node that the core-current sense reads, so the sense saw a running core before
+the beta multiplier had started. At ss_cold the core then took 25 us to
+start (``startup`` bench, schematic). The start-up device now pulls ``pbias``
+to ``vss``, and the core starts during the supply ramp, by about 8 us at
+every corner.
+
+Hold time against the restart at the passive corners
+----------------------------------------------------
+
+The hold timer runs from the reference, whose current follows the resistor
+corner, so the hold at ff_hot_rc_high is about twice that at ss_cold_rc_low
+and ``startup`` reads 44.5 us there against 50 us (``signoff run
+signoff/channel.toml``). A smaller hold capacitor shortened it, but the
+``restart`` bench at ss_cold_rc_low then found ``vfb`` 6 mV from its operating
+point when the lines were released, so the capacitor was kept.
+
+Slow supply ramp released the lines early
+-----------------------------------------
+
+Once the timers ran from the reference instead of the supply, a 1 ms supply
+ramp at ss_cold (``make records``, bench ``ramp_1ms``, schematic bias and
+shaper with the first drawn core) left ``out`` 47 mV low at 1.3 ms. The
+reference settles at 890 us, but the timers run out while the supply is still
+near 1.2 V, so the filtered lines are released before their raw nodes reach DC
+and then follow through their GOhm devices. The first cut passed this case only
+because its hold timer slowed down at low supply. A detector of supply rise
+would hold the timers for 22 us or more after any fast edge and push
+``restart`` past 50 us, and a supply-level threshold below 1.62 V at ss_cold
+leaves little room against a false trip at the fast corners. The case is open
+and listed in ``signoff/pending``.
+
+Drawn core lowered the gain
+---------------------------
+
+The first channel run with the extracted ``csa`` (``signoff sim
+signoff/channel.toml function --corner tt,ss_cold``) gave a MIP of 20.88 mV at
+tt and 19.28 mV at ss_cold against 23.13 mV and 20.92 mV on the schematic,
+0.4 % above the floor of the ``function`` row. Magic extracts about 1.3 fF of
+fringe on every MIM unit, and ``in`` gains 1.8 fF to ``fb`` and 0.5 fF to
+``pz``. A schematic run with only those two capacitances added gave 21.27 mV at
+tt, so they explain most of the loss. C2 was reduced from 12.5 um to 12.0 um
+square and R2 lengthened to keep R2 C2, and R1 and R2 were both shortened by
+4 % to centre the trimmed peaking. The ``pulse`` bench with the extracted core
+then gave 45.2 to 61.3 mV/fC and 0.94 to 1.11 us over the five corners.
+
+Stability bench read Cf by name
+-------------------------------
+
+The ``stability`` bench divided the ``fb`` step by
+``@c.xcsa.xcf.c1[capacitance]``. The extracted netlist renumbers its devices,
+so every run on the drawn core stopped with an error after it had printed
+``csa_pm_deg``. The bench now compares the full-scale edge of ``fb`` with ten
+times the edge of a 3000 e hit in the same run, which needs no device name.
