@@ -2,15 +2,14 @@
 
 .subckt shaper pz sum inn out vref vota tp0 tp1 vdd vss
 
-* R1 C1 and R2 C2 set the peaking time, and the OTA adds about 0.1 us at tt.
-* Every resistor piece of a chain is the same unit, so each code is an exact
-* ratio of units: 31, 22, 25 and 16 for codes 0 to 3 (1.41, 1, 1.14 and 0.73
-* of code 1). tp0 shorts the larger segment, so code 2 falls between codes 1
-* and 0. The low-passive corners take code 0 and the high-passive corners
-* code 3.
+* R1 C1 and R2 C2 set the peaking time. Each chain is one repeated unit, so
+* the codes are exact ratios of 31, 22, 25 and 16 units for codes 0 to 3
+* (1.41, 1, 1.14 and 0.73 of code 1). tp0 shorts the larger segment, so code 2
+* falls between codes 1 and 0. The low-passive corners take code 0 and the
+* high-passive corners code 3.
 
 * R1, pz to sum
-* 29.9 kOhm units, 658 kOhm at code 1 against C1 of 1.26 pF
+* 30 kOhm units, 660 kOhm at code 1 against C1 of 1.26 pF
 xr1_01 pz r1_01 vss shaper_r1_unit
 xr1_02 r1_01 r1_02 vss shaper_r1_unit
 xr1_03 r1_02 r1_03 vss shaper_r1_unit
@@ -88,7 +87,8 @@ xr2_31 r2_30 sum vss shaper_r2_unit
 * Tap switches
 * The taps rest near vref, 0.70 to 0.97 V over the corners, where a lone NMOS
 * is nearly off at 1.62 V. The PMOS carries the gate there. Worst on-resistance
-* is 1.4 kOhm in R1 and 4.4 kOhm in R2 (ss_cold), under 1 % of the six-unit segments.
+* is 1.4 kOhm in R1 and 4.4 kOhm in R2 (ss_cold), under 1 % of the six-unit
+* segments.
 xs1_tp1n r1_16 tp1 r1_22 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1_tp1p r1_16 tp1_b r1_22 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xs1_tp0n r1_22 tp0 sum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -109,9 +109,10 @@ xinv1p tp1_b tp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xc2 sum out sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 * OTA
-* The tail is 1.5 times the follower sink, about 3.1 uA at tt. The OTA pole
-* then adds about 0.1 us to the peaking instead of 0.2 us, and varies less
-* with the bias current over the corners. No load capacitor beyond out.
+* The tail is 1.5 times the follower sink, about 3.1 uA at tt, which cuts the
+* OTA's share of the peaking from about 0.12 us to 0.07 us. The slow corners
+* have the least bias current, so this share widens the corner spread.
+* out carries no load of its own beyond the next stage.
 xtail tail vota vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xin out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xref mirror vref tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
