@@ -46,19 +46,19 @@ The figures below come from `signoff run signoff/channel.toml -j 6`, run on this
 
 ### Noise budget against .noise
 
-`budget/enc.py` computes the closed-form ENC of each source for CR-RC shaping with 1 us time constants, from the equations of Appendix B of "Proposed Thin Film Electronics for a-Si:H Pixel Detectors" (Lawrence Berkeley Laboratory, 1989). It takes gm, gate capacitance and the flicker coefficient and exponent of each device from short ngspice runs, and sizes M1 (pfet_01v8_lvt W=45 L=0.5 at 3 uA). `make noise-compare` runs the `noise` bench at tt (.noise from 10 Hz to 100 MHz at `out`, integrated through the real shaper) and prints the difference. This table is from that target, run on 2026-12-23 on the schematic:
+`budget/enc.py` computes the closed-form ENC of each source for CR-RC shaping with 1 us time constants, from the equations of Appendix B of "Proposed Thin Film Electronics for a-Si:H Pixel Detectors" (Lawrence Berkeley Laboratory, 1989). It takes gm, gate capacitance and the flicker coefficient and exponent of each device from short ngspice runs, and sizes M1 (pfet_01v8_lvt W=45 L=0.5 at 3 uA). `make noise-compare` runs the `noise` bench at tt on the schematics (`--schematic`, so that the devices keep the names by which their shares are grouped), integrates `.noise` from 10 Hz to 100 MHz at `out` through the real shaper, and prints the difference. This table is from that target, run on 2026-12-23:
 
 | Source | Budget (e) | .noise (e) | Difference |
 |---|---|---|---|
-| Detector leakage | 75.9 | 66.9 | -12 % |
-| Reset device (Mf, Mpz, pedestal, kick) | 82.0 | 84.8 | +3 % |
-| M1 thermal | 21.7 | 20.9 | -4 % |
-| M1 flicker | 9.0 | 9.3 | +3 % |
-| Folded-cascode sources and the bias cell | 29.1 | 30.1 | +3 % |
-| Shaper (R1, R2, OTA, follower) | 36.8 | 25.2 | -31 % |
-| Total | 123.5 | 117.2 | -5 % |
+| Detector leakage | 75.9 | 70.6 | -7 % |
+| Reset device (Mf, Mpz, pedestal, kick) | 82.1 | 88.5 | +8 % |
+| M1 thermal | 21.7 | 20.4 | -6 % |
+| M1 flicker | 9.0 | 8.9 | -2 % |
+| Folded-cascode sources and the bias cell | 29.1 | 28.9 | -1 % |
+| Shaper (R1, R2, OTA, follower) | 30.2 | 30.0 | -1 % |
+| Total | 121.7 | 122.7 | +1 % |
 
-The shaper is not an ideal CR-RC filter. Its OTA is loaded by 1.17 pF, so the closed-loop pole of the OTA supplies part of the peaking time and R1 C1 = R2 C2 is only about 0.65 us. Its noise bandwidth is therefore narrower than the budget assumes, which is why the detector and shaper lines read low. The kit's model gives the weak-inversion reset device about 1.9 times 2qI of drain noise, which the budget's 2qI does not carry.
+With the extracted core the same bench gives 127.6 e at tt (table above). The kit's model gives the weak-inversion reset device about 1.9 times 2qI of drain noise, which the budget's 2qI does not carry, so the reset line reads high. The 56 Mpz stacks add their shot noise, referred to the input by the charge gain of 50.
 
 ## Quick start
 
