@@ -137,8 +137,10 @@ run and the tail after a hit.
        current drops and then empties both timer capacitors, so a restart
        runs the power-up sequence again.
      - Project row ``restart`` at the five corners (awake within 50 us of
-       the supply's return after a 5 us dip to 0 V). The recorded ss_cold
-       runs are described in ``doc/crossings.rst``.
+       the supply's return after a 5 us dip to 0 V). ``make records`` runs a
+       20 us dip to 1.0 V and a 1 ms supply ramp at ss_cold. The slow ramp
+       is still missed (README, known limits), and two restart cases miss at
+       the crossings (``doc/crossings.rst``).
    * - 11
      - The lines were released from their fast-charge switches away from
        their DC values, so ``vfb``, ``fb`` and ``out`` kept moving for
