@@ -1,4 +1,4 @@
-* Restart bench: channel awake again after a supply dip to 0 V
+* Restart bench
 
 .include ../circuits/channel.spice
 .include detector.spice

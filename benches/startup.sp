@@ -1,20 +1,8 @@
-* Startup bench: channel awake after a supply ramp, against its operating point
+* Startup bench
 
-.include ../circuits/channel.spice
-.include detector.spice
+.include setup.spice
 
 .csparam supply = {vdd}
-
-vdd vdd 0 pwl(0 0 10u {vdd})
-vtp0 tp0_drive 0 pwl(0 0 10u {vdd})
-rtp0 tp0_drive tp0 1k
-vtp1 tp1 0 0
-
-vdet det 0 2.5
-xdet in det detector
-
-xch in out tp0 tp1 vdd 0 channel
-cload out 0 0.5p
 
 .save v(out) v(xch.fb) v(xch.xbias.rsense)
 .tran 50n 100u
