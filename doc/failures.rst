@@ -168,8 +168,10 @@ Slow supply ramp released the lines early
 -----------------------------------------
 
 Once the timers ran from the reference instead of the supply, a 1 ms supply
-ramp at ss_cold (``make records``, bench ``ramp_1ms``, schematic bias and
-shaper with the first drawn core) left ``out`` 47 mV low at 1.3 ms. The
+ramp at ss_cold (bench ``ramp_1ms``, all three cells as schematics, before the
+new shaper and the drawn core) left ``out`` 47 mV low at 1.3 ms. With the drawn
+core and the new shaper (``make records``), ``out`` and ``fb`` are still
+outside 1 mV and 5 mV of the operating point at 1.2 ms, the end of the run. The
 reference settles at 890 us, but the timers run out while the supply is still
 near 1.2 V, so the filtered lines are released before their raw nodes reach DC
 and then follow through their GOhm devices. The first cut passed this case only
