@@ -168,7 +168,8 @@ run and the tail after a hit.
      - moderate
      - 56 Mpz stacks against 50 C1 units (see the design failures for the
        three attempts).
-     - ``undershoot_pct`` printed by ``recovery`` at every corner.
+     - ``undershoot_pct`` printed by ``recovery`` at every corner: at most
+       0.20 % (ff_hot_rc_high) in the sign-off run of the README.
    * - 14
      - ``linearity``, ``recovery`` and ``function`` always ran code 1.
      - moderate
