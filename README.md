@@ -34,6 +34,8 @@ The figures below come from `signoff run signoff/channel.toml -j 6`, run on this
 | Restart after a 5 us dip to 0 V (us), project row | at most 50 | 29.5 | 29.4 | 24.7 | 21.1 | 39.2 |
 | Model against transistors (%) | at most 5 | not built | not built | not built | not built | not built |
 
+The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak. It is at most 0.20 % (ff_hot_rc_high) in the same run.
+
 `signoff run signoff/csa.toml` judges the drawn core alone: DRC clean, LVS matched, 543 fF of extracted wiring, and a preamplifier phase margin of 80.7, 80.4 and 81.4 degrees at tt, ss_cold and ff_hot with the bias and shaper schematics beside it. The full table, with its units and worst cases, is written to `build/signoff/channel/spec/table.md` by every run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | View | csa | shaper | bias |
