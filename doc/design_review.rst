@@ -152,7 +152,10 @@ run and the tail after a hit.
      - Row ``startup`` judged against the operating point of the same deck
        (reference within 5 %, ``out`` within 1 mV, ``fb`` within 5 mV);
        ``noise`` prints ``noise_op_error_mv`` and ``noise_op_fb_error_mv``
-       and gives no ENC beyond 1 mV and 5 mV.
+       and gives no ENC beyond 1 mV and 5 mV. ``make records`` runs the
+       channel to 2 ms at tt: from the awake time (37.7 us) to 2 ms ``out``
+       moves 1.2 mV, ``fb`` 0.8 mV and ``vfb`` 0.4 mV, against 3, 45 and
+       61 mV on the first cut.
    * - 12
      - Above about 1 nA of leakage the shaper baseline climbs and ``pz`` -
        ``fb`` shrinks, so full scale no longer fits.
