@@ -16,7 +16,7 @@ nene-pixel is the analog front-end channel of a SKY130 pixel readout chip for th
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml -j 6`, run on this machine on 2026-12-23. The `csa` core is drawn (`layout/csa.tcl`) and every bench simulates its extracted netlist with capacitance; the shaper and the bias cell are simulated as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors), and the two crossings of passives against transistors, ss_cold_rc_low (ss, 1.62 V, 0 C, low passives) and ff_hot_rc_high (ff, 1.98 V, 70 C, high passives). The verdict was SIGNOFF OPEN, because the model row is not built.
+The figures below come from `signoff run signoff/channel.toml`, as `.ci/run` ran it on a clean clone on this machine on 2026-12-23 (11 minutes for the whole of `.ci/run` on 8 cores). The `csa` core is drawn (`layout/csa.tcl`) and every bench simulates its extracted netlist with capacitance; the shaper and the bias cell are simulated as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors), and the two crossings of passives against transistors, ss_cold_rc_low (ss, 1.62 V, 0 C, low passives) and ff_hot_rc_high (ff, 1.98 V, 70 C, high passives). The verdict was SIGNOFF OPEN, because the model row is not built.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|
@@ -30,13 +30,13 @@ The figures below come from `signoff run signoff/channel.toml -j 6`, run on this
 | MIP peak after power-up (mV) | 19.2 to 33.6 | 25.67 | 22.19 | 29.45 | 28.59 | 21.72 |
 | Preamplifier phase margin (deg) | at least 60 | 80.8 | 80.4 | 81.5 | 86.8 | 79.7 |
 | Shaper phase margin (deg) | at least 60 | 105.0 | 104.4 | 106.5 | 104.7 | 106.2 |
-| Start-up (us) | at most 50 | 37.7 | 36.9 | 32.3 | 27.9 | 44.5 |
+| Start-up (us) | at most 50 | 37.7 | 36.8 | 32.3 | 27.9 | 44.5 |
 | Restart after a 5 us dip to 0 V (us), project row | at most 50 | 29.5 | 29.4 | 24.7 | 21.1 | 39.2 |
 | Model against transistors (%) | at most 5 | not built | not built | not built | not built | not built |
 
 The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak. It is at most 0.20 % (ff_hot_rc_high) in the same run.
 
-`signoff run signoff/csa.toml` judges the drawn core alone: DRC clean, LVS matched, 543 fF of extracted wiring, and a preamplifier phase margin of 80.7, 80.4 and 81.4 degrees at tt, ss_cold and ff_hot with the bias and shaper schematics beside it. The full table, with its units and worst cases, is written to `build/signoff/channel/spec/table.md` by every run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`signoff run signoff/csa.toml` judges the drawn core alone: DRC clean, LVS matched, 543 fF of extracted wiring, and a preamplifier phase margin of 80.8, 80.4 and 81.5 degrees at tt, ss_cold and ff_hot with the bias and shaper schematics beside it. The full table, with its units and worst cases, is written to `build/signoff/channel/spec/table.md` by every run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | View | csa | shaper | bias |
 |---|---|---|---|
