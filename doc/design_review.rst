@@ -92,7 +92,7 @@ figures are in the README.
      - A power-on timer in the bias cell closes a switch pair across every
        filter device until about 26 us at tt, and the replica of Mf runs at
        about 100 nA so that ``vfb`` settles before the switches open at
-       ss_cold.
+       ss_cold. The timer was reworked for findings 10 and 11.
      - Rows ``startup`` and ``function`` at every corner; the bias bench
        ``benches/blocks/bias_startup.sp`` prints when each line settles.
 
