@@ -133,16 +133,19 @@ ff 70 C. Three fixes were tried on the same bench.
 
 1. Stacks of four units instead of two raised the ratio to 0.977 at tt, but
    the undershoot only fell to 1.39 % and 0.98 %, and every channel transient
-   took more than twice as long (3 min 58 s against 1 min 45 s for the four
-   runs of the ``pulse`` bench). The stacks were taken back to two units.
+   took about twice as long (3 min 58 s against 2 min 0 s for the same
+   ``pulse`` deck with its four trim runs at 5 ns steps). The stacks were taken
+   back to two units.
 2. 52 and 54 Mpz stacks against the same 50 C1 units gave 0.98 % and 0.83 %,
    then 0.37 % and 0.60 % at tt. At 54 the undershoot was still 0.89 % and
    0.84 % at ff_hot. The count therefore has to cover more than the current
    ratio, by about 3 %. That share was found by the sweep and is not
    explained by the ratio alone.
-3. 56 Mpz stacks give no undershoot after a 3000 e hit and 0.62 % after a
-   30000 e hit at tt and ff_hot, and 0.17 % at ss_cold, with the residual
-   15 us after a full-scale hit below 0.03 %. This is the design.
+3. 56 Mpz stacks give no undershoot after a 3000 e hit at tt and 0.28 % at
+   ff_hot, 0.62 % after a 30000 e hit at both, and 0.17 % at ss_cold, with
+   the residual 15 us after a full-scale hit below 0.03 %. This is the design.
+   These runs still had the first cut's shaper. With the new shaper and the
+   drawn core, the sign-off run of the README gives at most 0.20 %.
 
 Start-up device made the core look awake
 ----------------------------------------
@@ -185,8 +188,9 @@ Drawn core lowered the gain
 ---------------------------
 
 The first channel run with the extracted ``csa`` (``signoff sim
-signoff/channel.toml function --corner tt,ss_cold``) gave a MIP of 20.88 mV at
-tt and 19.28 mV at ss_cold against 23.13 mV and 20.92 mV on the schematic,
+signoff/channel.toml function --corner tt,ss_cold``, first drawing with stacks
+of four units and the first cut's shaper) gave a MIP of 20.88 mV at tt and
+19.28 mV at ss_cold against 23.13 mV and 20.92 mV on the schematic,
 0.4 % above the floor of the ``function`` row. Magic extracts about 1.3 fF of
 fringe on every MIM unit, and ``in`` gains 1.8 fF to ``fb`` and 0.5 fF to
 ``pz``. A schematic run with only those two capacitances added gave 21.27 mV at

@@ -123,6 +123,6 @@ The locked limits in `signoff/*.limits.toml` are copies that are never edited. O
 
 - A supply that ramps over 1 ms does not wake the channel at ss_cold within 1.2 ms, the end of the recorded run. The power-on timers run out while the supply is still near 1.2 V, so the filtered lines are released before their raw nodes reach DC (`make records`, bench `ramp_1ms`). A 10 us ramp is handled, and after a 20 us dip to 1.0 V at ss_cold the channel is awake 28.8 us after the supply returns (`make records`).
 - At ff_hot and ff_hot_rc_high `pz` - `fb` rests at 0.20 V and stays there during a full-scale hit (`function` bench), because `vref` falls with temperature faster than `fb`. Mpz stays saturated, but with less margin than the 0.35 V aimed for.
-- At the ff corners `in` rests only 0.13 V below `vdd`, which leaves the pedestal and kick devices near the edge of saturation.
+- At the ff corners `in` rests only 0.11 to 0.13 V below `vdd`, which leaves the pedestal and kick devices near the edge of saturation.
 - The bias cell ties the bodies of its filter switches and pseudo-resistors to their own nodes. In layout these NMOS devices need isolated p-wells (deep n-well).
 - Start-up at ff_hot_rc_high takes 44.5 us against the 50 us limit, because the hold timer's current follows the resistor corner. At the crossings outside CI it takes 54.9 us at ff, high passives, 0 C and 1.98 V, and a restart at ff, 0 C and 1.62 V leaves `out` 1.6 mV from its operating point (`doc/crossings.rst`).
