@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test mip layout signoff budget noise-compare crossings records pending clean
+.PHONY: setup check test mip layout signoff budget noise-compare crossings leakage records pending clean
 
 setup:
 	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
@@ -62,6 +62,29 @@ crossings: layout
 			> build/crossings/$$bench.log 2>&1 || status=1; \
 		cat build/crossings/$$bench.log; \
 	done; exit $$status
+
+# Detector leakage range at tt and ss_cold, with its table
+LEAKAGE_JOBS ?= 4
+LEAKAGE_CORNERS := tt,ss_cold
+LEAKAGE_CURRENTS := 0,0.1n,0.5n,1n,3n,5n
+LEAKAGE_BENCHES := function recovery noise
+
+# signoff sim exits 1 whenever a row misses its limit, which ENC and the MIP do
+# at the higher leakages, so its status is printed but not taken as the verdict.
+# A run that fails prints no figures, and the table script stops on that.
+leakage: layout
+	@mkdir -p build/leakage
+	@for bench in $(LEAKAGE_BENCHES); do \
+		echo "== $$bench at $(LEAKAGE_CORNERS), ileak $(LEAKAGE_CURRENTS)"; \
+		signoff sim signoff/channel.toml $$bench --corner $(LEAKAGE_CORNERS) -j $(LEAKAGE_JOBS) \
+			--at ileak=$(LEAKAGE_CURRENTS) --out build/leakage/$$bench \
+			> build/leakage/$$bench.log 2>&1; \
+		status=$$?; \
+		cat build/leakage/$$bench.log; \
+		echo "signoff sim $$bench: exit status $$status"; \
+	done
+	$(PYTHON) benches/leakage_table.py build/leakage --corners $(LEAKAGE_CORNERS) \
+		--leakages $(LEAKAGE_CURRENTS) --out build/leakage/table.rst
 
 # Supply events too long for CI, at ss_cold
 records: layout
