@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fit import (ELECTRON, FitError, fit_input_noise, fit_preamp, fit_shaper,  # noqa: E402
-                 peak_error_pct, pulse_peaks, read_table)
+from fit import (ELECTRON, FitError, fit_admittance, fit_input_noise, fit_preamp,  # noqa: E402
+                 fit_shaper, peak_error_pct, pulse_peaks, read_table)
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "channel.osdi"
@@ -32,6 +32,7 @@ NOISE_BAND = (3e3, 3e6)
 SHAPER_NOISE_BAND = (30e3, 1e6)
 EXTRA_DETECTOR = 0.2e-12
 EXTRA_LEAKAGE = 0.5e-9
+LARGE_LEAKAGE = 20e-9
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -185,6 +186,16 @@ let pz_current = i(vpz)
 let vfb_step = v(fb)
 echo "csa_vfb_step = $&vfb_step"
 echo "csa_pz_current_step = $&pz_current"
+
+* Raise the reset current towards that of a full-scale hit
+alter iextra dc = {LARGE_LEAKAGE}
+op
+let pz_current = i(vpz)
+echo "csa_pz_current_large = $&pz_current"
+ac dec 20 10 100meg
+let fb_re = real(v(fb))
+let fb_im = imag(v(fb))
+wrdata csa_ac_large.txt fb_re fb_im
 alter iextra dc = 0
 
 * Measure the small-signal response
@@ -222,7 +233,8 @@ wrdata csa_noise_b.txt density
 """
     output = run_spice(run_dir, "csa", text)
     values = read_values(output, ["csa_vpz_rest", "csa_vin_rest", "csa_vfb_rest", "csa_pz_current",
-                                  "csa_vfb_step", "csa_pz_current_step"])
+                                  "csa_vfb_step", "csa_pz_current_step",
+                                  "csa_pz_current_large"])
     names = ["frequency", "fb_re", "fb_im", "in_re", "in_im", "pz_re", "pz_im"]
     ac = read_table(run_dir / "csa_ac.txt", names)
     pz_ac = read_table(run_dir / "csa_pz_ac.txt", ["frequency", "ypz_re", "ypz_im"])
@@ -240,7 +252,11 @@ wrdata csa_noise_b.txt density
     noise = fit_input_noise(noise_a["frequency"], noise_a["density"], noise_b["density"],
                             cdet, cdet + EXTRA_DETECTOR, *NOISE_BAND,
                             cx=preamp["cin"] + preamp["cf"])
-    reset = reset_law(values, preamp, ac["frequency"], -1 / (ac["fb_re"] + 1j * ac["fb_im"]))
+    large = read_table(run_dir / "csa_ac_large.txt", ["frequency", "fb_re", "fb_im"])
+    large_g, _ = fit_admittance(large["frequency"], -1 / (large["fb_re"] + 1j * large["fb_im"]),
+                                CONDUCTANCE_BAND, CAPACITANCE_BAND)
+    reset = reset_law(values, preamp, ac["frequency"], -1 / (ac["fb_re"] + 1j * ac["fb_im"]),
+                      large_g)
     return values, preamp, reset, noise
 
 
@@ -297,7 +313,7 @@ wrdata shaper_noise.txt density
     return values, shaper
 
 
-def reset_law(csa, preamp, freq, admittance):
+def reset_law(csa, preamp, freq, admittance, large_g):
     """Solve the reset's rest current, slope and gate coupling.
 
     The leakage step moves the reset current by a known amount, and Mpz
@@ -321,8 +337,15 @@ def reset_law(csa, preamp, freq, admittance):
     if len(above) == 0 or above[0] == 0:
         raise BenchError("the reset conductance does not fall across the gate filter's corner")
     corner = freq[above[0]]
+
+    # Take the growth of the band conductance with current up to full scale
+    large_current = -csa["csa_pz_current_large"] / ratio
+    exponent = math.log(large_g / preamp["reset_g"]) / math.log(large_current / current)
+    if not 0 < exponent < 0.99:
+        raise BenchError(f"the reset conductance grows as the current to the power {exponent:.3g}")
     return {"ireset": current, "nut": slope, "coupling": coupling,
-            "tau_gate": 1 / (2 * math.pi * corner), "npz_dc": ratio}
+            "tau_gate": 1 / (2 * math.pi * corner), "npz_dc": ratio,
+            "conductance_exponent": exponent}
 
 
 def model_parameters(leakage, csa, preamp, reset, input_noise, shaper_values, shaper):
@@ -339,6 +362,7 @@ def model_parameters(leakage, csa, preamp, reset, input_noise, shaper_values, sh
         "ipedestal": pedestal,
         "ireset": current,
         "nut": reset["nut"],
+        "conductance_exponent": reset["conductance_exponent"],
         "reset_excess": excess,
         "coupling": reset["coupling"],
         "tau_stack": preamp["tau_stack"],

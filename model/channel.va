@@ -13,6 +13,7 @@ module channel_model(in, out, vss);
     parameter real ipedestal = 30e-12 from [0:inf);
     parameter real ireset = 0.53e-9 from (0:inf);
     parameter real nut = 0.035 from (0:inf);
+    parameter real conductance_exponent = 0.9 from [0:1);
     parameter real reset_excess = 1.0 from [0:inf);
     parameter real coupling = 0.4 from [0:1);
     parameter real tau_gate = 5e-3 from (0:inf);
@@ -47,7 +48,7 @@ module channel_model(in, out, vss);
     parameter real flicker_exponent = 1.0 from (0:inf);
     parameter real shaper_noise = 3e-26 from [0:inf);
 
-    real drive, ifb, ipz, ir1;
+    real overdrive, drive, ifb, ipz, ir1;
 
     analog begin
         // Integrate the detector current on Cf
@@ -64,8 +65,15 @@ module channel_model(in, out, vss);
         // Couple fb onto the filtered reset gate above the filter's corner
         I(gate, vss) <+ ddt(V(gate, vss) - coupling * V(fb, vss)) + V(gate, vss) / tau_gate;
 
-        // Discharge Cf through the reset in weak inversion
-        drive = limexp((V(gate, vss) + vfb_rest - V(fb, vss)) / nut);
+        // Discharge Cf through the reset, exponential in weak inversion below
+        // the rest current and with a conductance that grows as the current to
+        // the power conductance_exponent above it, towards moderate inversion
+        overdrive = V(gate, vss) + vfb_rest - V(fb, vss);
+        if (overdrive > 0)
+            drive = pow(1 + (1 - conductance_exponent) * overdrive / nut,
+                        1 / (1 - conductance_exponent));
+        else
+            drive = exp(overdrive / nut);
 
         // Delay it by the stacks' middle nodes, two poles whose time constant
         // falls as the current rises, with the log of the current as state
