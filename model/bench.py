@@ -11,8 +11,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fit import (ELECTRON, FitError, fit_admittance, fit_input_noise, fit_preamp,  # noqa: E402
-                 fit_shaper, peak_error_pct, pulse_peaks, read_table)
+from fit import (ELECTRON, FitError, fit_admittance, fit_compression,  # noqa: E402
+                 fit_input_noise, fit_preamp, fit_shaper, peak_error_pct, pulse_peaks,
+                 read_table)
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "channel.osdi"
@@ -27,6 +28,8 @@ LEAKAGE_SWEEP_NA = [0.1, 0.2, 0.3, 0.5, 0.7, 1, 1.5, 2, 3, 4, 5]
 CONDUCTANCE_BAND = (2e3, 30e3)
 CAPACITANCE_BAND = (10e3, 1e6)
 LAG_BAND = (30e3, 1e6)
+SWEEP_SPAN = 0.15
+COMPRESSION_SPAN = 0.5
 SHAPER_BAND = (1e3, 3e6)
 NOISE_BAND = (3e3, 3e6)
 SHAPER_NOISE_BAND = (30e3, 1e6)
@@ -285,6 +288,14 @@ op
 let vsum = v(sum)
 echo "shaper_vsum = $&vsum"
 
+* Sweep the held input down until out nears the supply
+let sweep_start = v(pz)
+let sweep_stop = sweep_start - {SWEEP_SPAN}
+dc vpz $&sweep_start $&sweep_stop -1m
+let out_v = v(out)
+let r1_i = -i(vpz)
+wrdata shaper_dc.txt out_v r1_i
+
 * Measure the transfer from R1 current to out
 ac dec 20 10 100meg
 let out_re = real(v(out))
@@ -310,6 +321,10 @@ wrdata shaper_noise.txt density
     noise = read_table(run_dir / "shaper_noise.txt", ["frequency", "density"])
     band = (noise["frequency"] >= SHAPER_NOISE_BAND[0]) & (noise["frequency"] <= SHAPER_NOISE_BAND[1])
     values["shaper_noise"] = float(np.mean(noise["density"][band])) / shaper["r1"] ** 2
+    sweep = read_table(run_dir / "shaper_dc.txt", ["v-sweep", "out_v", "r1_i"])
+    shaper.update(fit_compression(sweep["out_v"] - sweep["out_v"][0],
+                                  -shaper["r2"] * (sweep["r1_i"] - sweep["r1_i"][0]),
+                                  COMPRESSION_SPAN))
     return values, shaper
 
 
@@ -383,6 +398,8 @@ def model_parameters(leakage, csa, preamp, reset, input_noise, shaper_values, sh
         "tau2": shaper["tau2"],
         "tau3": shaper["tau3"],
         "tau_zero": shaper["tau_zero"],
+        "compression2": shaper["compression2"],
+        "compression3": shaper["compression3"],
         "vsum": shaper_values["shaper_vsum"],
         "series_white": input_noise["white"],
         "series_flicker": input_noise["flicker"],

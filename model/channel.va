@@ -40,6 +40,8 @@ module channel_model(in, out, vss);
     parameter real tau2 = 0.8e-6 from (0:inf);
     parameter real tau3 = 10e-9 from (0:inf);
     parameter real tau_zero = -10e-9;
+    parameter real compression2 = 0;
+    parameter real compression3 = 0;
     parameter real vsum = 0.85;
 
     // noise densities
@@ -48,7 +50,7 @@ module channel_model(in, out, vss);
     parameter real flicker_exponent = 1.0 from (0:inf);
     parameter real shaper_noise = 3e-26 from [0:inf);
 
-    real overdrive, drive, ifb, ipz, ir1;
+    real overdrive, drive, ifb, ipz, ir1, swing;
 
     analog begin
         // Integrate the detector current on Cf
@@ -97,6 +99,10 @@ module channel_model(in, out, vss);
         I(integrator, vss) <+ white_noise(r2 * r2 * shaper_noise, "shaper");
         I(ota, vss) <+ V(ota, vss) - V(integrator, vss);
         I(ota, vss) <+ ddt(tau3 * V(ota, vss));
-        V(out, vss) <+ vsum - V(ota, vss) - tau_zero * ddt(V(ota, vss));
+
+        // Bend the output as the OTA runs out of headroom towards vdd
+        swing = -V(ota, vss) - tau_zero * ddt(V(ota, vss));
+        V(out, vss) <+ vsum + swing + compression2 * swing * swing
+                       + compression3 * swing * swing * swing;
     end
 endmodule

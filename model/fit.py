@@ -181,6 +181,19 @@ def fit_shaper(freq, out, r1_current, low, high):
             "tau3": (total - root) / 2 * 1e-6, "tau_zero": zero * 1e-6}
 
 
+def fit_compression(swing, linear, span):
+    """Fit swing = y + a2 y^2 + a3 y^3 against the linear swing y up to span."""
+    selected = (linear > 0.02) & (linear < span)
+    if np.count_nonzero(selected) < 5:
+        raise FitError("the output sweep does not cover the swing")
+    y = linear[selected]
+    (a2, a3), _, rank, _ = np.linalg.lstsq(np.column_stack([y ** 2, y ** 3]),
+                                           swing[selected] - y, rcond=None)
+    if rank < 2:
+        raise FitError("the compression fit is degenerate")
+    return {"compression2": float(a2), "compression3": float(a3)}
+
+
 def fit_input_noise(freq, density_a, density_b, cdet_a, cdet_b, low, high, cx=None):
     """Split input current noise into parallel, series white and series flicker.
 
