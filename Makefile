@@ -4,11 +4,12 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test mip layout signoff budget noise-compare crossings leakage records pending clean
+.PHONY: setup check test mip layout signoff budget noise-compare crossings leakage plots plot-inputs records pending clean
 
 setup:
 	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	@for tool in ngspice magic netgen klayout signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
 
@@ -43,11 +44,15 @@ budget:
 
 NOISE_RUN := build/signoff/channel.sim.noise/spec/noise/tt
 
+# The table goes to a part file that is renamed only when enc.py succeeds, so a
+# failed run leaves no build/noise_compare.txt behind for make plots.
 noise-compare: layout
+	rm -f build/noise_compare.txt build/noise_compare.part
 	signoff sim signoff/channel.toml noise --corner tt --schematic
 	cat $(NOISE_RUN)/run.log > build/noise_tt.log
 	$(PYTHON) benches/noise_shares.py $(NOISE_RUN) >> build/noise_tt.log
-	$(PYTHON) budget/enc.py compare build/noise_tt.log
+	bash -o pipefail -c '$(PYTHON) budget/enc.py compare build/noise_tt.log | tee build/noise_compare.part'
+	mv build/noise_compare.part build/noise_compare.txt
 
 JOBS ?= 8
 CROSSING_CORNERS := ss_cold,ss_cold_rc_low,ff_hot,ff_hot_rc_high
@@ -85,6 +90,37 @@ leakage: layout
 	done
 	$(PYTHON) benches/leakage_table.py build/leakage --corners $(LEAKAGE_CORNERS) \
 		--leakages $(LEAKAGE_CURRENTS) --out build/leakage/table.rst
+
+# Datasheet figures in doc/
+# The model bench is run here at the five corners, and it needs
+# build/model/channel.osdi from make model. The other inputs take long to make
+# and are not rerun here: the noise runs of make leakage, the model's leakage
+# sweep at tt and ss_cold in build/leakage/model, and build/noise_compare.txt
+# from make noise-compare. plot-inputs stops first when one of them is missing.
+# signoff sim exits 1 when the model misses its row at a corner, which the pulse
+# figure should still show, so that status is printed and pulse.py judges the
+# files. Any other failing status stops the target.
+PLOT_CORNERS := tt,ss_cold,ff_hot,ss_cold_rc_low,ff_hot_rc_high
+
+plots: plot-inputs layout model
+	@mkdir -p build/plots
+	@echo "== model at $(PLOT_CORNERS)"
+	@signoff sim signoff/channel.toml model --corner $(PLOT_CORNERS) -j $(JOBS) --out build/plots/model \
+		> build/plots/model.log 2>&1; \
+	status=$$?; \
+	cat build/plots/model.log; \
+	echo "signoff sim model: exit status $$status"; \
+	[ $$status -le 1 ] || exit $$status
+	$(PYTHON) doc/plots/pulse.py build/plots/model doc/pulse_corners.png
+	$(PYTHON) doc/plots/enc_leakage.py build/leakage doc/enc_leakage.png
+	$(PYTHON) doc/plots/noise_budget.py build/noise_compare.txt doc/noise_budget.png
+	klayout -zz -r layout/render_png.py -rd gds=build/layout/csa.gds -rd png=doc/csa_layout.png
+
+plot-inputs:
+	@test -f build/noise_compare.txt || { echo "plots: build/noise_compare.txt is missing, run make noise-compare first"; exit 1; }
+	@test -d build/leakage/noise/spec/noise || { echo "plots: build/leakage/noise holds no runs, run make leakage first"; exit 1; }
+	@test -d build/leakage/model/spec/model || { echo "plots: build/leakage/model holds no model runs, run" \
+		"signoff sim signoff/channel.toml model --corner $(LEAKAGE_CORNERS) --out build/leakage/model first"; exit 1; }
 
 # Supply events too long for CI, at ss_cold
 records: layout
