@@ -62,12 +62,25 @@ The `recovery` bench also prints the largest undershoot after a 3000 e and a 300
 
 With the extracted core the same bench gives 127.6 e at tt (table above). The kit's model gives the weak-inversion reset device about 1.9 times 2qI of drain noise, which the budget's 2qI does not carry, so the reset line reads high. The 56 Mpz stacks add their shot noise, referred to the input by the charge gain of 50.
 
+### Figures
+
+`make plots` draws the datasheet figures into `doc/`. It builds the core and the model (`make model`) and runs the model bench at the five corners itself. The leakage and noise figures read what `make leakage`, the model bench's run at tt and ss_cold in `build/leakage/model` and `make noise-compare` left in `build/`, and the target stops with the missing file named when one of them is absent. Each script takes its input folder or file and its PNG as arguments, and exits non-zero without drawing when an input is missing, empty or garbled.
+
+| Figure | Script | Data |
+|---|---|---|
+| `doc/pulse_corners.png` | `doc/plots/pulse.py` | model bench at the five corners: the transistor channel (extracted `csa`, schematic shaper and bias) against the Verilog-A model, 3000 e and 30000 e hits at 0.5 nA |
+| `doc/enc_leakage.png` | `doc/plots/enc_leakage.py` | `noise` bench runs of `make leakage` at tt and ss_cold (extracted `csa`, schematic shaper and bias), and the model's ENC sweep from 0.1 to 5 nA |
+| `doc/noise_budget.png` | `doc/plots/noise_budget.py` | `make noise-compare`: the closed-form budget against `.noise` at tt on the schematics |
+| `doc/csa_layout.png` | `layout/render_png.py` | the drawn core from `make layout` |
+
+The committed `pulse_corners.png` was drawn from a run of the model bench at the five corners on 2026-12-23, in which the model's peaks lie within 3.0 % of the transistors' except for the 30000 e hit at ss_cold_rc_low (6.7 % high). `noise_budget.png` was drawn from a `make noise-compare` run on 2026-12-23, which gave the table above. `enc_leakage.png` is not in the repository yet, because `make leakage` and the model's leakage sweep were not run for it.
+
 ## Quick start
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, Python 3 with numpy, and the `signoff` command, which is the project's sign-off and must be on `PATH`. Then:
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, Python 3 with numpy and matplotlib, and the `signoff` command, which is the project's sign-off and must be on `PATH`. Then:
 
 ```
-make setup      # installs the Python packages the project imports (numpy, pytest)
+make setup      # installs the Python packages the project imports (numpy, pytest, matplotlib)
 make check      # unit tests, the drawn core, the MIP pulse at tt, then signoff run on each configuration
 ```
 
@@ -105,8 +118,8 @@ make check      # unit tests, the drawn core, the MIP pulse at tt, then signoff 
 | `benches/blocks/` | block benches for the bias and the shaper |
 | `budget/enc.py` | the noise budget |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `tests/` | unit tests of the budget and the measurement scripts, and the planted faults |
-| `doc/` | layout note, crossings, design review and design failures |
+| `tests/` | unit tests of the budget, the measurement scripts and the figure scripts, and the planted faults |
+| `doc/` | layout note, crossings, design review, design failures and the datasheet figures, with their scripts in `doc/plots/` |
 
 ## Sign-off
 
