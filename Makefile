@@ -4,16 +4,16 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test mip layout signoff budget noise-compare crossings leakage plots plot-inputs records pending clean
+.PHONY: setup check test mip layout model signoff budget noise-compare crossings leakage plots plot-inputs records pending clean
 
 setup:
 	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	@for tool in ngspice magic netgen klayout signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice magic netgen klayout openvaf signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
 
-check: test layout mip signoff
+check: test layout model mip signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -32,6 +32,13 @@ layout:
 		|| { tail -5 magic.log; exit 1; }
 	@test -s build/layout/csa.gds || { echo "layout: build/layout/csa.gds was not written"; exit 1; }
 	@grep "^floorplan" build/layout/magic.log
+
+# The Verilog-A model is compiled by OpenVAF into build/model, which the model
+# bench loads.
+model:
+	@mkdir -p build/model
+	openvaf model/channel.va -o build/model/channel.osdi
+	@test -s build/model/channel.osdi || { echo "model: build/model/channel.osdi was not written"; exit 1; }
 
 signoff:
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
@@ -77,7 +84,7 @@ LEAKAGE_BENCHES := function recovery noise
 # signoff sim exits 1 whenever a row misses its limit, which ENC and the MIP do
 # at the higher leakages, so its status is printed but not taken as the verdict.
 # A run that fails prints no figures, and the table script stops on that.
-leakage: layout
+leakage: layout model
 	@mkdir -p build/leakage
 	@for bench in $(LEAKAGE_BENCHES); do \
 		echo "== $$bench at $(LEAKAGE_CORNERS), ileak $(LEAKAGE_CURRENTS)"; \
@@ -88,6 +95,13 @@ leakage: layout
 		cat build/leakage/$$bench.log; \
 		echo "signoff sim $$bench: exit status $$status"; \
 	done
+	@echo "== model at $(LEAKAGE_CORNERS), its ENC from 0.1 to 5 nA"
+	@signoff sim signoff/channel.toml model --corner $(LEAKAGE_CORNERS) -j $(LEAKAGE_JOBS) \
+		--out build/leakage/model > build/leakage/model.log 2>&1; \
+	status=$$?; \
+	cat build/leakage/model.log; \
+	echo "signoff sim model: exit status $$status"; \
+	[ $$status -le 1 ] || exit $$status
 	$(PYTHON) benches/leakage_table.py build/leakage --corners $(LEAKAGE_CORNERS) \
 		--leakages $(LEAKAGE_CURRENTS) --out build/leakage/table.rst
 
@@ -119,8 +133,7 @@ plots: plot-inputs layout model
 plot-inputs:
 	@test -f build/noise_compare.txt || { echo "plots: build/noise_compare.txt is missing, run make noise-compare first"; exit 1; }
 	@test -d build/leakage/noise/spec/noise || { echo "plots: build/leakage/noise holds no runs, run make leakage first"; exit 1; }
-	@test -d build/leakage/model/spec/model || { echo "plots: build/leakage/model holds no model runs, run" \
-		"signoff sim signoff/channel.toml model --corner $(LEAKAGE_CORNERS) --out build/leakage/model first"; exit 1; }
+	@test -d build/leakage/model/spec/model || { echo "plots: build/leakage/model holds no model runs, run make leakage first"; exit 1; }
 
 # Supply events too long for CI, at ss_cold
 records: layout

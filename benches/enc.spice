@@ -33,18 +33,24 @@ echo "noise_op_fb_error_mv = $&op_fb_error_mv"
 * Integrate the output noise over the bench band
 save all
 noise v(out) isig dec 20 10 100meg 1
-let gain_v_per_c = trim_gain * 1e12
 echo "noise_gain_mv_fc = $&trim_gain"
-let enc = onoise_total / gain_v_per_c / 1.602177e-19
 set filetype=ascii
 write noise_parts.raw all
-if op_out_error_mv < 1
-  if op_fb_error_mv < 5
-    echo "enc_e = $&enc"
+
+* Refer the noise to the input only where the trim search found a pulse
+if trim_gain > 0
+  let gain_v_per_c = trim_gain * 1e12
+  let enc = onoise_total / gain_v_per_c / 1.602177e-19
+  if op_out_error_mv < 1
+    if op_fb_error_mv < 5
+      echo "enc_e = $&enc"
+    else
+      echo "operating point of fb differs from the powered-up state"
+    end
   else
-    echo "operating point of fb differs from the powered-up state"
+    echo "operating point of out differs from the powered-up state"
   end
 else
-  echo "operating point of out differs from the powered-up state"
+  echo "no pulse at any trim code, so no ENC"
 end
 .endc

@@ -207,3 +207,43 @@ The ``stability`` bench divided the ``fb`` step by
 so every run on the drawn core stopped with an error after it had printed
 ``csa_pm_deg``. The bench now compares the full-scale edge of ``fb`` with ten
 times the edge of a 3000 e hit in the same run, which needs no device name.
+
+Model peaks far from the transistors
+------------------------------------
+
+The model bench compares the peaks of a 3000 e and a 30000 e hit between the
+channel and the Verilog-A model, both characterised at the same corner. Each
+attempt below was run with ``signoff sim`` on a configuration that held only
+the ``model`` bench, at the corners named, with the extracted ``csa`` and the
+shaper and bias as schematics.
+
+1. The first model held the reset as one exponential of ``fb`` with the band
+   conductance of the ``csa`` block, and the pole-zero node as C1 and Mpz
+   alone. At tt the model's 3000 e peak was 31.3 mV against 25.7 mV (24 %).
+   The block runs showed three causes. ``fb`` couples onto the filtered
+   ``vfb`` line through the gates of all 57 stacks, so the reset's band
+   conductance is 0.57 of its DC value, and ``pz`` carries about 0.35 pF of
+   drawn wiring and Mpz drain to ground. The model got a gate node that
+   follows ``fb`` above the filter's corner and an admittance at ``pz``,
+   both measured on the block. The error fell to 6.0 % at tt.
+2. The reset and Mpz currents lag their gate drive through the middle node
+   of each stack, which the held ``pz`` current shows as a real part that
+   falls above 100 kHz. A two-pole lag, Cf and the capacitance at ``in``
+   fitted through the measured loop gain, a right-half-plane zero in the
+   shaper and a reset conductance that grows as the current to the power
+   0.87 (towards moderate inversion) gave 1.9 to 3.0 % at four corners and
+   6.7 % at ss_cold_rc_low, where the 30000 e peak was high.
+3. At ss_cold_rc_low the ``csa`` has an open-loop gain of only 163 at rest,
+   because ``h`` rests at 1.26 V and leaves the PMOS load 0.36 V at 1.62 V.
+   A gain that rises as ``fb`` falls, taken from the block at a raised reset
+   current (1135), made the large peak worse (10.1 %) and was dropped. The
+   full channel then showed ``pz`` within 2 % of the model after 0.4 us,
+   while ``out`` was 6.7 % high at its peak, so the error sat in the shaper.
+   ``out`` rests at 1.07 V there and a 30000 e pulse takes it to 1.37 V,
+   where the OTA output compresses. A cubic taken from a DC sweep of the
+   shaper block's output brought every corner within 4.2 % (tt 2.1,
+   ss_cold 2.4, ff_hot 3.1, ss_cold_rc_low 4.2, ff_hot_rc_high 2.2 %).
+
+The low gain of the ``csa`` at ss_cold_rc_low is a design margin of its own.
+Every row holds there, but the load devices sit in triode at rest, and the
+next change to the preamplifier should give ``h`` more room.

@@ -139,6 +139,8 @@ echo "channel_bit1 = $&bit1"
 """
     output = run_spice(run_dir, "channel", text)
     values = read_values(output, ["code", "channel_bit0", "channel_bit1", "noise_gain_mv_fc"])
+    if values["code"] < 0:
+        raise BenchError("the trim search found no pulse at any code")
     enc = re.findall(r"^enc_e = (\S+)\s*$", output.read_text(), re.MULTILINE)
     values["enc_e"] = float(enc[-1]) if enc else None
     pulse = read_table(run_dir / "channel_pulse.txt", ["time", "out_v"])
@@ -513,7 +515,7 @@ def main():
     print(f"model_small_peak_mv = {1e3 * model_peaks[0]:.4f}")
     print(f"model_large_peak_mv = {1e3 * model_peaks[1]:.4f}")
     if channel["enc_e"] is None:
-        print("channel ENC not printed: its operating point differs from the powered-up state")
+        print("channel ENC not printed, see channel.log")
     else:
         print(f"channel_enc_e = {channel['enc_e']:.2f}")
     print(f"model_enc_e = {model['enc_e']:.2f}")
