@@ -1,0 +1,6 @@
+[[spec]]
+name = "restart"
+figure = "restart.restart_us"
+max = 50
+unit = "us"
+about = "Restart"

@@ -1,0 +1,51 @@
+"""Datasheet table tests"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
+
+import spec_table  # noqa: E402
+
+
+def rows():
+    return spec_table.read_rows(CASES / "spec_table_limits.toml", CASES / "spec_table_config.toml")
+
+
+def cells(lines, label):
+    start = lines.index(f"   * - {label}")
+    return [line.split("- ", 1)[1] for line in lines[start + 1:start + 6]]
+
+
+def test_min_typ_max_over_the_corners():
+    lines = spec_table.table_lines(rows(), spec_table.read_values(CASES / "spec_table_values.csv"))
+    assert cells(lines, "Conversion gain at the shaper peak")[:4] == ["45.19", "53.42", "61.29", "40 to 70 mV/fC"]
+    assert cells(lines, "Supply power")[:4] == ["20.93", "20.93", "20.93", "at most 22 uW"]
+
+
+def test_worst_does_not_depend_on_the_order():
+    # restart is listed from the largest to the smallest value
+    lines = spec_table.table_lines(rows(), spec_table.read_values(CASES / "spec_table_values.csv"))
+    assert cells(lines, "Restart")[:3] == ["21.1", "29.5", "39.2"]
+
+
+def test_a_missing_corner_fails(tmp_path):
+    text = (CASES / "spec_table_values.csv").read_text().replace("gain,ss_cold,46.16,mV/fC,extracted\n", "")
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(spec_table.TableError):
+        spec_table.table_lines(rows(), spec_table.read_values(tmp_path / "values.csv"))
+
+
+def test_garbled_or_missing_input_fails(tmp_path):
+    with pytest.raises(spec_table.TableError):
+        spec_table.read_values(CASES / "spec_table_garbled.csv")
+    result = subprocess.run([sys.executable, str(ROOT / "doc" / "plots" / "spec_table.py"),
+                             str(tmp_path / "absent.csv"), "--run", "a test", "--out",
+                             str(tmp_path / "table.rst")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "table.rst").exists()
