@@ -193,7 +193,7 @@ Leakage (nA) tt ENC (e) tt out rest (V) ss_cold ENC (e) ss_cold out rest (V)
 ============ ========== =============== =============== ====================
 
 Where the transistor channel still works, the model follows it. At 0.1 to
-3 nA the model's ENC lies within 10 % of the transistor points (73.7 against
+3 nA the model's ENC lies within 11 % of the transistor points (73.7 against
 82.1 e at 0.1 nA, 166.6 against 165.7 e at 1 nA, 273.0 against 265.5 e at
 3 nA, all at tt), and its rest level of ``out`` within 4 mV. By the model the
 ENC reaches the specification's 200 e near 1.5 nA at tt and between 1.5 and
