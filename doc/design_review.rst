@@ -25,9 +25,9 @@ figures are in the README.
      - Current-limited kick into ``in`` while ``fold`` sits near ``vdd``, held
        about a microsecond after the loop takes over so that ``fb`` reaches
        its rest level. Pedestal of about 30 pA from ``vped``.
-     - Rows ``startup``, ``function_tt`` and ``function``. The recorded runs at
-       0 and 0.1 nA of leakage are not made yet (open, listed in
-       ``signoff/pending``).
+     - Rows ``startup``, ``function_tt`` and ``function``. ``make leakage``
+       powers the channel up at 0 and 0.1 nA at tt and ss_cold, and the
+       3000 e hit at 60 us reads 25.27 and 25.19 mV at tt (leakage note).
    * - 2
      - The passive corners move the peaking time by 0.78 to 1.25 times
        typical, so no untrimmed design holds 0.8 to 1.3 us.
@@ -42,7 +42,9 @@ figures are in the README.
      - serious
      - Gain aimed at 48 mV/fC and ``vref`` near 0.85 V. A baseline holder is
        the first addition beyond the specification.
-     - Recorded leakage run from 0.1 to 5 nA, not made yet (open, listed).
+     - ``make leakage`` at tt and ss_cold from 0 to 5 nA, with the model's
+       ENC from 0.1 to 5 nA: full scale and ENC hold to 1 nA at both corners
+       (leakage note).
    * - 4
      - The first noise budget left out the bias lines, ``vref``, the OTA path
        and the sink's flicker in weak inversion.
@@ -77,8 +79,9 @@ figures are in the README.
      - Rows ``linearity`` and ``recovery``; ``full_pz_fb_min_v`` printed by
        ``function``. Still open at ff_hot, where ``vref`` falls with
        temperature faster than ``fb`` and ``pz`` - ``fb`` is 0.19 V at rest
-       and during a full-scale hit (the rows hold). The high-leakage case
-       waits for the leakage run.
+       and during a full-scale hit (the rows hold). ``make leakage`` prints
+       ``pz`` - ``fb`` during the hit: 0.259 V at 1 nA and 0.162 V at 3 nA
+       at tt.
    * - 8
      - Mf and Mpz at the kit's minimum width would make their ratio alone
        worth 13 to 19 mV of baseline sigma.
@@ -162,8 +165,9 @@ run and the tail after a hit.
      - serious beyond the rows
      - The usable leakage range becomes a datasheet figure; a baseline
        holder is the first addition beyond the specification.
-     - The recorded leakage run, not made yet (``leakage_run`` in
-       ``signoff/pending``).
+     - ``make leakage``: at tt the 30000 e peak is 10.30, 9.45 and 6.56 times
+       the 3000 e peak at 1, 3 and 5 nA, so the datasheet gives 1 nA as the
+       range at 1.62 V.
    * - 13
      - Each Mpz unit carries 0.935 to 0.957 of the Mf current, so the
        pole-zero residue leaves an undershoot of 1.7 % at tt and 2.3 % at
