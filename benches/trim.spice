@@ -47,6 +47,10 @@ foreach code 0 1 2 3
     echo "no peak found at code $code"
     let error = 1
   end
+  if peak le 0
+    echo "no pulse at code $code"
+    let error = 1
+  end
   if error < trim_error
     let trim_error = error
     let trim_code = $code

@@ -44,6 +44,19 @@ set ngbehavior=hsa
 """
 
 
+# The block decks hold pz at the reference level, where the shaper keeps it
+HOLD_PZ = """* KLU breaks .noise
+.options klu=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vref_level = v(vref)
+alter vpz dc = $&vref_level
+op"""
+
+
 class BenchError(Exception):
     pass
 
@@ -163,18 +176,7 @@ isig det in dc 0 ac 1
 vpz pz 0 dc 0.85
 hsense sense 0 vpz 1
 
-* KLU breaks .noise
-.options klu=0
-
-.control
-set wr_singlescale
-set wr_vecnames
-
-* Hold pz at vref
-op
-let vref_level = v(vref)
-alter vpz dc = $&vref_level
-op
+{HOLD_PZ}
 let pz_current = i(vpz)
 let vin_rest = v(in)
 let vfb_rest = v(fb)
@@ -277,16 +279,7 @@ xshaper pz sum sum out vref vota tp0 tp1 vdd 0 shaper
 cload out 0 0.5p
 vpz pz 0 dc 0.85 ac 1
 
-* KLU breaks .noise
-.options klu=0
-
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let vref_level = v(vref)
-alter vpz dc = $&vref_level
-op
+{HOLD_PZ}
 let vsum = v(sum)
 echo "shaper_vsum = $&vsum"
 

@@ -1,0 +1,164 @@
+nene-pixel charge channel
+=========================
+
+The channel reads one pixel of a thin-film a-Si:H detector and turns the
+charge of each hit into a voltage pulse of about 1 us peaking time whose height
+is the charge. It is built on SKY130 from the kit's devices and runs from one
+supply of 1.62 to 1.98 V. A minimum-ionizing particle (3000 e) gives about
+25 mV at ``out``, and the channel carries 30000 e within 1 % of a straight
+line.
+
+The signal path is a charge preamplifier, a pole-zero network and a CR-RC
+shaper. The preamplifier is a folded cascode with a wide low-Vt PMOS input and
+a 25 fF feedback capacitor Cf. A stack of two long NMOS devices (Mf) in weak
+inversion discharges Cf continuously and carries the detector leakage. Fifty-six
+copies of that stack (Mpz) and fifty copies of Cf (C1) pass the charge to the
+shaper as a current, so the long reset tail cancels and the shaper sees N times
+the detector current. The shaper is R1 and R2 of res_high_po around a
+five-transistor OTA with C2 of MIM. A beta-multiplier reference with start-up
+and power-on timers biases every line through MOS pseudo-resistors and MIM
+filters.
+
+The preamplifier core (``csa``) is drawn and extracted. The shaper and the
+bias cell are schematics with junction areas and estimated wire loads.
+
+Pins
+----
+
+======== ========= ===========================================================
+Pin      Direction Description
+======== ========= ===========================================================
+``in``   input     detector node, positive charge flows in; rests 0.11
+                   to 0.46 V below ``vdd``
+``out``  output    shaped pulse above a baseline 58 to 76 mV above the
+                   internal ``vref`` at 0.5 nA of leakage (0.94 V at tt);
+                   drives the next stage (0.5 pF)
+``tp0``  input     peaking trim, bit 0, static logic level
+``tp1``  input     peaking trim, bit 1, static logic level
+``vdd``  supply    1.62 to 1.98 V
+``vss``  supply    ground
+======== ========= ===========================================================
+
+Operating conditions
+--------------------
+
+============================ =============================================
+Condition                    Range
+============================ =============================================
+Supply                       1.62 to 1.98 V
+Temperature                  0 to 70 C
+Detector capacitance         0.2 pF
+Detector leakage             0.5 nA nominal; full scale and ENC hold to
+                             1 nA (see Leakage)
+Load on ``out``              0.5 pF
+Charge per hit               300 to 30000 e, positive into ``in``
+============================ =============================================
+
+Peaking trim
+------------
+
+The passive corners move R1 C1 and R2 C2 by about -22 % to +25 %, which no
+fixed setting can absorb in the 0.8 to 1.3 us window. ``tp1`` and ``tp0``
+short segments of R1 and R2 together through CMOS transmission gates, so the
+ratio R2/R1 and therefore the gain change little with the code.
+
+==== ========= ============ ===== ==================== =====================
+Code ``tp1``   ``tp0``      Units Peaking at tt (us)   Gain at tt (mV/fC)
+==== ========= ============ ===== ==================== =====================
+0    0         0            31    1.391                55.07
+1    0         1            22    1.041                53.42
+2    1         0            25    1.155                54.68
+3    1         1            16    0.807                51.91
+==== ========= ============ ===== ==================== =====================
+
+The peaking times and gains per code come from the ``pulse`` bench at tt
+(extracted core). Choose the code once per chip by measuring the peaking time
+with a test charge at each code and keeping the one nearest 1.02 us. The
+sign-off benches do the same in ``benches/trim.spice``, and the codes that
+they pick are listed with the characteristics below.
+
+Characteristics
+---------------
+
+SPEC_TABLE
+
+Power-up and restart
+--------------------
+
+Nothing needs to be sequenced. When ``vdd`` rises the reference starts
+through its start-up device, a power-on timer shorts every filtered bias line
+to its raw node until the raw nodes have settled, and a kick device lifts
+``in`` until the preamplifier loop takes over. The channel is then awake,
+which here means that the reference current is within 5 % and ``out`` within
+1 mV of their operating point (``fb`` within 5 mV for a restart). A 10 us
+supply ramp from zero gives an awake channel after the times in the table
+above. The timers re-arm when the supply or the reference drops, so after a
+dip the channel goes through the same sequence as after power-up.
+
+Two cases are known to fall outside that behaviour. A supply that ramps over
+1 ms at ss_cold is not awake 1.2 ms after the ramp starts, because the timers
+run out while the supply is near 1.2 V. At the crossings run outside CI,
+start-up takes 54.9 us at ff with high passives, 0 C and 1.98 V, and a restart
+at ff, 0 C and 1.62 V settles with ``out`` 1.6 mV from its operating point.
+Both are listed in ``signoff/pending`` and described in the crossings note.
+
+Leakage
+-------
+
+The reset carries the detector leakage, and the 56 Mpz stacks carry 53 to 55
+times that current through R2. The baseline of ``out`` therefore climbs by
+about 140 mV/nA at tt (about 110 mV/nA at ss_cold, where the trim picks the
+shortest code), and the reset's shot noise grows with it.
+
+LEAKAGE_TABLE
+
+Figure ``doc/enc_leakage.png`` (script ``doc/plots/enc_leakage.py``) shows
+the model's ENC from 0.1 to 5 nA with the transistor points. Keep the leakage
+at or below 1 nA at 1.62 V, where both full scale and the ENC limit of 200 e
+hold at tt and ss_cold.
+
+Behavioural model
+-----------------
+
+``model/channel.va`` is a Verilog-A model of the channel for system
+simulation. It integrates the detector current on Cf, discharges Cf with the
+weak-inversion law of Mf (including the coupling of ``fb`` onto the filtered
+gate line and the lag of the stack's middle node), passes N times the reset
+current and the C1 current into R1, and shapes with the measured integrator,
+OTA pole, right-half-plane zero and output compression. Its noise sources are
+named ``leakage``, ``reset``, ``series_white``, ``series_flicker`` and
+``shaper``, so ``.noise`` on the model gives the ENC and its parts.
+
+Compile it with ``make model`` (OpenVAF, into ``build/model/channel.osdi``)
+and load it in ngspice with ``pre_osdi``. The model has the ports ``in``,
+``out`` and ``vss``. It is valid at the trim code that its parameters were
+taken at, and the detector's leakage is its parameter ``ileak``, so attach
+only the detector capacitance to ``in``. The parameters of every corner come
+from the ``model`` bench (``model/bench.py``), which simulates the ``csa`` and
+the shaper with the real bias cell at that corner and writes them to
+``model_parameters.txt`` in its run folder.
+
+Figures
+-------
+
+.. figure:: pulse_corners.png
+
+   Output pulse for 3000 e and 30000 e at the five corners, transistors
+   (extracted core) against the model. Script ``doc/plots/pulse.py``, from
+   ``make plots``.
+
+.. figure:: enc_leakage.png
+
+   ENC against leakage at tt and ss_cold, model curve and transistor points.
+   Script ``doc/plots/enc_leakage.py``, from ``make leakage`` and
+   ``make plots``.
+
+.. figure:: noise_budget.png
+
+   Noise budget against ``.noise`` by source at tt, on the schematics.
+   Script ``doc/plots/noise_budget.py``, from ``make noise-compare``.
+
+.. figure:: csa_layout.png
+
+   The drawn preamplifier core, 90.1 x 63.9 um. Script
+   ``layout/render_png.py``, from ``make layout``.

@@ -73,25 +73,27 @@ With the extracted core the same bench gives 127.6 e at tt (table above). The ki
 | `doc/noise_budget.png` | `doc/plots/noise_budget.py` | `make noise-compare`: the closed-form budget against `.noise` at tt on the schematics |
 | `doc/csa_layout.png` | `layout/render_png.py` | the drawn core from `make layout` |
 
-The committed `pulse_corners.png` was drawn from a run of the model bench at the five corners on 2026-12-23, in which the model's peaks lie within 3.0 % of the transistors' except for the 30000 e hit at ss_cold_rc_low (6.7 % high). `noise_budget.png` was drawn from a `make noise-compare` run on 2026-12-23, which gave the table above. `enc_leakage.png` is not in the repository yet, because `make leakage` and the model's leakage sweep were not run for it.
+The committed figures were drawn on 2026-12-23 by `make plots`, after `make leakage` and `make noise-compare` in the same working tree. In that run of the model bench the model's peaks lie within 2.1 to 4.2 % of the transistors' over the five corners, the same figures as the sign-off run above.
 
 ## Quick start
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, Python 3 with numpy and matplotlib, and the `signoff` command, which is the project's sign-off and must be on `PATH`. Then:
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout, OpenVAF, Python 3 with numpy and matplotlib, and the `signoff` command, which is the project's sign-off and must be on `PATH`. Then:
 
 ```
 make setup      # installs the Python packages the project imports (numpy, pytest, matplotlib)
-make check      # unit tests, the drawn core, the MIP pulse at tt, then signoff run on each configuration
+make check      # unit tests, the drawn core, the model, the MIP pulse at tt, then signoff run on each configuration
 ```
 
-`make mip` runs only the main job, the channel powered from zero with a 3000 e and a 30000 e hit at tt. `make budget` prints the noise budget and the corner peaking table, and `make noise-compare` the table above. `.ci/run` calls the same two commands and prints `signoff/pending`.
+`make mip` runs only the main job, the channel powered from zero with a 3000 e and a 30000 e hit at tt. `make model` compiles the Verilog-A model into `build/model/channel.osdi`. `make budget` prints the noise budget and the corner peaking table, and `make noise-compare` the table above. `make leakage` runs the channel and the model from 0 to 5 nA of leakage at tt and ss_cold (about 25 minutes on 4 cores), and `make plots` draws the datasheet figures. `.ci/run` calls the two commands above and prints `signoff/pending`.
+
+The datasheet, written as a user guide with pins, operating conditions, trim, characteristics over the corners, power-up, leakage range and the model, is `doc/datasheet.rst`.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | `in` | input | detector node; positive charge flows in |
-| `out` | output | shaped pulse, rests about 75 mV above `vref` at 0.5 nA of leakage; drives the next stage (0.5 pF) |
+| `out` | output | shaped pulse, rests 76 mV above `vref` at tt and 58 mV at ss_cold with 0.5 nA of leakage; drives the next stage (0.5 pF) |
 | `tp0`, `tp1` | input | static peaking-time trim, logic levels |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
@@ -117,9 +119,11 @@ make check      # unit tests, the drawn core, the MIP pulse at tt, then signoff 
 | `benches/records/` | supply events too long for CI (`make records`) |
 | `benches/blocks/` | block benches for the bias and the shaper |
 | `budget/enc.py` | the noise budget |
+| `model/channel.va` | the Verilog-A model of the channel (`make model`) |
+| `model/bench.py`, `model/fit.py` | the `model` command bench: block characterisation, fits, model against transistors, ENC against leakage |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | unit tests of the budget, the measurement scripts and the figure scripts, and the planted faults |
-| `doc/` | layout note, crossings, design review, design failures and the datasheet figures, with their scripts in `doc/plots/` |
+| `doc/` | datasheet, leakage note, layout note, crossings, design review, design failures and the figures, with their scripts in `doc/plots/` |
 
 ## Sign-off
 
