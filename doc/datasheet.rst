@@ -80,7 +80,19 @@ they pick are listed with the characteristics below.
 Characteristics
 ---------------
 
-SPEC_TABLE
+Every row of the specification is judged by ``signoff run
+signoff/channel.toml`` at five corners: tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 70 C, low
+passives), ss_cold_rc_low (ss, 1.62 V, 0 C, low passives) and ff_hot_rc_high
+(ff, 1.98 V, 70 C, high passives). Min and Max are taken over those corners
+and Typ is tt. The preamplifier core is simulated as extracted (capacitance
+only) and the shaper and bias as schematics. The detector is 0.2 pF with
+0.5 nA of leakage, ``out`` drives 0.5 pF, and every bench that depends on the
+peaking runs the code that the trim search picks at its corner.
+
+.. include:: spec_table.rst
+
+RUN_NOTE
 
 Power-up and restart
 --------------------
@@ -110,7 +122,24 @@ times that current through R2. The baseline of ``out`` therefore climbs by
 about 140 mV/nA at tt (about 110 mV/nA at ss_cold, where the trim picks the
 shortest code), and the reset's shot noise grows with it.
 
-LEAKAGE_TABLE
+======= ============ ============ ================ ================= =======
+Corner  Leakage (nA) out rest (V) 3000 e peak (mV) 30000 e peak (mV) ENC (e)
+======= ============ ============ ================ ================= =======
+tt      0            0.870        25.27            253.4             62.0
+tt      0.5          0.939        25.67            267.6             127.6
+tt      1            1.009        26.34            271.3             165.7
+tt      3            1.285        27.18            256.9             265.5
+ss_cold 0            0.959        21.48            217.2             61.7
+ss_cold 0.5          1.015        22.19            231.3             123.1
+ss_cold 1            1.071        22.79            233.3             159.5
+ss_cold 3            1.294        22.40            186.4             259.4
+======= ============ ============ ================ ================= =======
+
+The table comes from ``make leakage`` on 2026-12-23 (extracted core, shaper
+and bias as schematics), which also ran 0.1 and 5 nA. The leakage note keeps
+the full table. At 3 nA the 30000 e peak is only 9.45 (tt) and 8.32
+(ss_cold) times the 3000 e peak, and at 5 nA the baseline sits within 0.2 V
+of ``vdd`` and the channel has lost its gain.
 
 Figure ``doc/enc_leakage.png`` (script ``doc/plots/enc_leakage.py``) shows
 the model's ENC from 0.1 to 5 nA with the transistor points. Keep the leakage
