@@ -23,16 +23,19 @@ STIMULUS = ("isig det in dc 0 ac 1 pwl(0 0 60u 0 60.002u 26.7n 60.018u 26.7n 60.
             "+ 90u 0 90.002u 267n 90.018u 267n 90.02u 0)")
 LEAKAGE_SWEEP_NA = [0.1, 0.2, 0.3, 0.5, 0.7, 1, 1.5, 2, 3, 4, 5]
 
-# Fit bands: the preamplifier well below its loop bandwidth, the shaper and
-# the noise over the band that the CR-RC weights
+# Fit bands
+# The preamplifier is fitted well below its loop bandwidth, the shaper and the
+# noise over the band that the CR-RC weights.
 CONDUCTANCE_BAND = (2e3, 30e3)
 CAPACITANCE_BAND = (10e3, 1e6)
 LAG_BAND = (30e3, 1e6)
-SWEEP_SPAN = 0.15
-COMPRESSION_SPAN = 0.5
 SHAPER_BAND = (1e3, 3e6)
 NOISE_BAND = (3e3, 3e6)
 SHAPER_NOISE_BAND = (30e3, 1e6)
+COMPRESSION_SPAN = 0.5
+
+# Block stimuli
+SWEEP_SPAN = 0.15
 EXTRA_DETECTOR = 0.2e-12
 EXTRA_LEAKAGE = 0.5e-9
 LARGE_LEAKAGE = 20e-9
@@ -42,7 +45,6 @@ set ng_nomodcheck
 set norefvalue
 set ngbehavior=hsa
 """
-
 
 # The block decks hold pz at the reference level, where the shaper keeps it
 HOLD_PZ = """* KLU breaks .noise
