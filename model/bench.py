@@ -147,6 +147,9 @@ let fb_v = v(xch.fb)
 wrdata channel_pulse.txt out_v fb_v
 echo "channel_bit0 = $&bit0"
 echo "channel_bit1 = $&bit1"
+
+* Leave no plot behind, as the trim search does, for the ENC control
+destroy all
 .endc
 
 .include {ROOT}/benches/enc.spice

@@ -24,14 +24,14 @@ def cells(lines, label):
 
 def test_min_typ_max_over_the_corners():
     lines = spec_table.table_lines(rows(), spec_table.read_values(CASES / "spec_table_values.csv"))
-    assert cells(lines, "Conversion gain at the shaper peak")[:4] == ["45.19", "53.42", "61.29", "40 to 70 mV/fC"]
-    assert cells(lines, "Supply power")[:4] == ["20.93", "20.93", "20.93", "at most 22 uW"]
+    assert cells(lines, "Conversion gain at the shaper peak (mV/fC)")[:4] == ["45.19", "53.42", "61.29", "40 to 70 mV/fC"]
+    assert cells(lines, "Supply power (uW)")[:4] == ["20.93", "20.93", "20.93", "at most 22 uW"]
 
 
 def test_worst_does_not_depend_on_the_order():
     # restart is listed from the largest to the smallest value
     lines = spec_table.table_lines(rows(), spec_table.read_values(CASES / "spec_table_values.csv"))
-    assert cells(lines, "Restart")[:3] == ["21.1", "29.5", "39.2"]
+    assert cells(lines, "Restart (us)")[:3] == ["21.1", "29.5", "39.2"]
 
 
 def test_a_missing_corner_fails(tmp_path):
@@ -49,3 +49,8 @@ def test_garbled_or_missing_input_fails(tmp_path):
                              str(tmp_path / "table.rst")], capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "table.rst").exists()
+
+
+def test_mismatch_row_reads_its_sample_statistic():
+    lines = spec_table.table_lines(rows(), spec_table.read_values(CASES / "spec_table_values.csv"))
+    assert cells(lines, "Baseline sigma (mV)")[:4] == ["8.812", "8.812", "8.812", "at most 15 mV"]

@@ -48,7 +48,7 @@ def read_values(path):
                     raise TableError(f"{path}: {line['row']} at {line['where']} is not a number") from None
                 if not math.isfinite(value):
                     raise TableError(f"{path}: {line['row']} at {line['where']} is not finite")
-                corner = line["where"].split()[0]
+                corner = line["where"].split()[0].rstrip(",")
                 values.setdefault(line["row"], {})[corner] = value
     except OSError as error:
         raise TableError(f"cannot read {path}: {error}") from error
@@ -73,13 +73,16 @@ def table_lines(rows, values):
         found = values.get(row["name"])
         if not found:
             raise TableError(f"the run holds no figure for row {row['name']}")
-        expected = row.get("corners", CORNERS)
+        # Mismatch rows run at the typical corner alone
+        expected = row.get("corners") or (("tt",) if "samples" in row else CORNERS)
         missing = [corner for corner in expected if corner not in found]
         if missing:
             raise TableError(f"row {row['name']} has no figure at {', '.join(missing)}")
         figures = [found[corner] for corner in expected]
         typical = found.get("tt")
         label = row.get("about", row["name"])
+        if row.get("unit"):
+            label += f" ({row['unit']})"
         if row.get("stretch"):
             label += " (stretch, gates nothing)"
         lines += [f"   * - {label}",

@@ -13,3 +13,11 @@ max = 22
 unit = "uW"
 corners = ["tt"]
 about = "Supply power"
+
+[[spec]]
+name = "baseline_mismatch"
+figure = "baseline.baseline_mv"
+samples = 30
+max = 15
+unit = "mV"
+about = "Baseline sigma"
