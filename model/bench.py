@@ -30,7 +30,8 @@ CONDUCTANCE_BAND = (2e3, 30e3)
 CAPACITANCE_BAND = (10e3, 1e6)
 LAG_BAND = (30e3, 1e6)
 SHAPER_BAND = (1e3, 3e6)
-NOISE_BAND = (3e3, 3e6)
+SERIES_NOISE_BAND = (3e3, 1e6)
+PARALLEL_NOISE_BAND = (3e3, 30e3)
 SHAPER_NOISE_BAND = (30e3, 1e6)
 COMPRESSION_SPAN = 0.5
 
@@ -262,8 +263,8 @@ wrdata csa_noise_b.txt density
     if not np.array_equal(noise_a["frequency"], noise_b["frequency"]):
         raise BenchError("the two noise runs differ in frequency")
     noise = fit_input_noise(noise_a["frequency"], noise_a["density"], noise_b["density"],
-                            cdet, cdet + EXTRA_DETECTOR, *NOISE_BAND,
-                            cx=preamp["cin"] + preamp["cf"])
+                            cdet, cdet + EXTRA_DETECTOR, preamp["cin"] + preamp["cf"],
+                            SERIES_NOISE_BAND, PARALLEL_NOISE_BAND)
     large = read_table(run_dir / "csa_ac_large.txt", ["frequency", "fb_re", "fb_im"])
     large_g, _ = fit_admittance(large["frequency"], -1 / (large["fb_re"] + 1j * large["fb_im"]),
                                 CONDUCTANCE_BAND, CAPACITANCE_BAND)

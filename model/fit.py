@@ -194,47 +194,51 @@ def fit_compression(swing, linear, span):
     return {"compression2": float(a2), "compression3": float(a3)}
 
 
-def fit_input_noise(freq, density_a, density_b, cdet_a, cdet_b, low, high, cx=None):
+def fit_input_noise(freq, density_a, density_b, cdet_a, cdet_b, cx, series_band, parallel_band):
     """Split input current noise into parallel, series white and series flicker.
 
-    Densities are in A^2/Hz at the input for two detector capacitances. The
-    model is P + (2 pi f (Cdet + Cx))^2 (white + flicker / f^exponent), with
-    Cx the rest of the capacitance at in, fitted unless it is given.
+    Densities are in A^2/Hz at the input for two detector capacitances, and
+    each is P + (2 pi f (Cdet + Cx))^2 (white + flicker / f^exponent), with Cx
+    the rest of the capacitance at in. The difference of the two runs holds
+    the series term alone, so it is fitted first, and P is what remains of the
+    first run over the parallel band.
     """
-    band = _band(freq, low, high)
+    if np.any(density_a <= 0) or np.any(density_b <= 0):
+        raise FitError("a noise density is not positive")
+    band = _band(freq, *series_band)
     f = freq[band]
     omega2 = (2 * math.pi * f) ** 2
-    density = np.concatenate([density_a[band], density_b[band]])
-    if np.any(density <= 0):
-        raise FitError("a noise density is not positive")
-    weight = 1 / density
+    series = (density_b[band] - density_a[band]) / (omega2 * ((cdet_b + cx) ** 2 - (cdet_a + cx) ** 2))
+    if np.any(series <= 0):
+        raise FitError("the larger detector capacitance does not raise the noise")
+    weight = 1 / series
     best = None
-    for cx in ([cx] if cx is not None else np.geomspace(1e-15, 3e-12, 241)):
-        series = np.concatenate([omega2 * (cdet_a + cx) ** 2, omega2 * (cdet_b + cx) ** 2])
-        for exponent in np.linspace(0.5, 1.5, 41):
-            flicker = series / np.concatenate([f, f]) ** exponent
-            for columns in ([np.ones_like(density), series, flicker],
-                            [np.ones_like(density), series]):
-                try:
-                    solution = _linear_fit(columns, density, weight)
-                except FitError:
-                    continue
-                if np.any(solution < 0):
-                    continue
-                residual = float(np.sum(((np.column_stack(columns) @ solution) / density - 1) ** 2))
-                if best is None or residual < best[0]:
-                    full = np.append(solution, 0.0)[:3]
-                    best = (residual, cx, exponent, full)
+    for exponent in np.linspace(0.5, 1.5, 101):
+        for columns in ([np.ones_like(f), f ** -exponent], [np.ones_like(f)]):
+            try:
+                solution = _linear_fit(columns, series, weight)
+            except FitError:
+                continue
+            if np.any(solution < 0):
+                continue
+            residual = float(np.sum(((np.column_stack(columns) @ solution) / series - 1) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, exponent, np.append(solution, 0.0)[:2])
     if best is None:
-        raise FitError("no positive noise fit")
-    residual, cx, exponent, (parallel, white, flicker) = best
+        raise FitError("no positive fit of the series noise")
+    residual, exponent, (white, flicker) = best
+
+    low = _band(freq, *parallel_band)
+    fitted = white + flicker / freq[low] ** exponent
+    parallel = float(np.mean(density_a[low] - (2 * math.pi * freq[low]) ** 2 * (cdet_a + cx) ** 2 * fitted))
+    if parallel <= 0:
+        raise FitError("the parallel noise comes out negative")
     return {
         "parallel": parallel,
-        "cx": cx,
-        "white": white,
-        "flicker": flicker,
-        "exponent": exponent,
-        "rms_error": math.sqrt(residual / len(density)),
+        "white": float(white),
+        "flicker": float(flicker),
+        "exponent": float(exponent),
+        "rms_error": math.sqrt(residual / len(series)),
     }
 
 

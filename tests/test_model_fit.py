@@ -128,20 +128,25 @@ def test_shaper_fit_rejects_a_non_inverting_shaper():
 
 # Input noise
 def test_noise_fit_splits_parallel_and_series():
-    parallel, cx, white = 4e-28, 0.1e-12, 3.8e-16
-    density = [parallel + OMEGA ** 2 * (cdet + cx) ** 2 * white for cdet in (0.2e-12, 0.4e-12)]
-    result = fit.fit_input_noise(FREQ, density[0], density[1], 0.2e-12, 0.4e-12, 3e3, 3e6)
+    parallel, cx, white, flicker = 4e-28, 0.1e-12, 3.6e-16, 2e-11
+    density = [parallel + OMEGA ** 2 * (cdet + cx) ** 2 * (white + flicker / FREQ)
+               for cdet in (0.2e-12, 0.4e-12)]
+    result = fit.fit_input_noise(FREQ, density[0], density[1], 0.2e-12, 0.4e-12, cx,
+                                 (3e3, 1e6), (3e3, 30e3))
     assert result["parallel"] == pytest.approx(parallel, rel=0.02)
-    assert result["cx"] == pytest.approx(cx, rel=0.05)
-    assert result["white"] == pytest.approx(white, rel=0.05)
-    fixed = fit.fit_input_noise(FREQ, density[0], density[1], 0.2e-12, 0.4e-12, 3e3, 3e6, cx=cx)
-    assert fixed["white"] == pytest.approx(white, rel=0.02)
+    assert result["white"] == pytest.approx(white, rel=0.02)
+    assert result["flicker"] == pytest.approx(flicker, rel=0.05)
+    assert result["exponent"] == pytest.approx(1.0, abs=0.02)
 
 
-def test_noise_fit_rejects_a_negative_density():
-    density = -np.ones_like(FREQ)
+def test_noise_fit_needs_the_larger_capacitance_to_be_noisier():
+    density = 4e-28 + OMEGA ** 2 * (0.3e-12) ** 2 * 3.6e-16
     with pytest.raises(fit.FitError):
-        fit.fit_input_noise(FREQ, density, density, 0.2e-12, 0.4e-12, 3e3, 3e6)
+        fit.fit_input_noise(FREQ, density, density, 0.2e-12, 0.4e-12, 0.1e-12,
+                            (3e3, 1e6), (3e3, 30e3))
+    with pytest.raises(fit.FitError):
+        fit.fit_input_noise(FREQ, -density, density, 0.2e-12, 0.4e-12, 0.1e-12,
+                            (3e3, 1e6), (3e3, 30e3))
 
 
 # Peaks

@@ -18,11 +18,25 @@ nene-pixel is the analog front-end channel of a SKY130 pixel readout chip for th
 
 The figures below come from `signoff run signoff/channel.toml`, as `.ci/run` ran it on a clean clone on this machine on 2026-12-23 (CI_MINUTES minutes for the whole of `.ci/run` on 8 cores). The `csa` core is drawn (`layout/csa.tcl`) and every bench simulates its extracted netlist with capacitance; the shaper and the bias cell are simulated as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors), and the two crossings of passives against transistors, ss_cold_rc_low (ss, 1.62 V, 0 C, low passives) and ff_hot_rc_high (ff, 1.98 V, 70 C, high passives). The verdict was VERDICT.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|
+| ENC (e rms) | at most 200 (stretch 140) | 127.6 | 123.1 | 124.8 | 125.9 | 133.7 |
+| Conversion gain (mV/fC) | 40 to 70 | 53.42 | 46.16 | 61.29 | 59.48 | 45.19 |
+| Peaking time (us) | 0.8 to 1.3 | 1.041 (code 1) | 0.969 (code 3) | 0.936 (code 2) | 1.017 (code 0) | 1.111 (code 3) |
+| Linearity, 300 to 30000 e (%) | at most 1 | 0.55 | 0.55 | 0.52 | 0.84 | 0.49 |
+| Residual 15 us after 30000 e (%) | at most 1 | 0.035 | 0.037 | 0.012 | 0.017 | 0.026 |
+| Baseline sigma, 30 mismatch samples (mV) | at most 15 | 8.81 | - | - | - | - |
+| Power (uW) | at most 22 at tt | 20.93 | - | - | - | - |
+| MIP peak after power-up (mV) | 19.2 to 33.6 | 25.67 | 22.19 | 29.45 | 28.59 | 21.72 |
+| Preamplifier phase margin (deg) | at least 60 | 80.8 | 80.4 | 81.5 | 86.8 | 79.7 |
+| Shaper phase margin (deg) | at least 60 | 105.0 | 104.4 | 106.5 | 104.7 | 106.2 |
+| Start-up (us) | at most 50 | 37.7 | 36.8 | 32.3 | 27.9 | 44.5 |
+| Restart after a 5 us dip to 0 V (us), project row | at most 50 | 29.5 | 29.4 | 24.7 | 21.1 | 39.2 |
+| Model against transistors, larger of the 3000 e and 30000 e peak errors (%) | at most 5 | 2.08 | 2.39 | 3.08 | 4.18 | 2.16 |
 
-The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak. It is at most UNDERSHOOT in the same run. The `model` bench prints the model's ENC beside the transistors' at 0.5 nA: MODEL_ENC.
+The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak. It is at most 0.20 % (ff_hot_rc_high) in the same run. The `model` bench prints the model's ENC at 0.5 nA beside the transistors' `enc_e`: 124.6, 119.8, 120.5, 124.9 and 129.8 e over the same corners, MODEL_ENC_NOTE
 
-`signoff run signoff/csa.toml` judges the drawn core alone: DRC clean, LVS matched, 543 fF of extracted wiring, and a preamplifier phase margin of CSA_PM degrees at tt, ss_cold and ff_hot with the bias and shaper schematics beside it. The full table, with its units and worst cases, is written to `build/signoff/channel/spec/table.md` by every run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`signoff run signoff/csa.toml` judges the drawn core alone: DRC clean, LVS matched, 543 fF of extracted wiring, and a preamplifier phase margin of 80.8, 80.4 and 81.5 degrees at tt, ss_cold and ff_hot with the bias and shaper schematics beside it. The full table, with its units and worst cases, is written to `build/signoff/channel/spec/table.md` by every run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | View | csa | shaper | bias |
 |---|---|---|---|
@@ -120,7 +134,7 @@ The datasheet, written as a user guide with pins, operating conditions, trim, ch
 - `signoff/channel.toml` (kind `models`) simulates every bench at the five corners with the extracted core, runs the 30-sample mismatch run for the baseline, and runs the `model` command bench (`model/bench.py`). That bench characterises the `csa` and the shaper with the real bias cell at the corner (AC, `.noise`, DC steps and a DC sweep of the shaper output), writes the model's parameters, and compares the model with the transistor channel on a 3000 e and a 30000 e hit. It plants two circuit faults: `tests/faults/startup_gate_grounded.patch` ties the gate of the reference's start-up device to `vss` and must make the `startup` row fail, and `tests/faults/pz_wire_load_picofarads.patch` enters the wire load on `pz` as 10 pF instead of 10 fF, which the blocks do not see, and must make the `model` row fail. It adds the project row `restart` to the locked rows.
 - `signoff/csa.toml` (kind `analog`) runs DRC, LVS and extraction on the drawn core and its phase margin row at tt, ss_cold and ff_hot. It plants `tests/faults/mf_drain_via_open.patch`, which leaves out a via1 of the Mf drain and must fail LVS.
 
-The locked limits in `signoff/*.limits.toml` are copies that are never edited. Open items are listed in `signoff/pending`: PENDING_TEXT
+The locked limits in `signoff/*.limits.toml` are copies that are never edited. Open items are listed in `signoff/pending`: the 1 ms supply ramp at ss_cold, which does not wake the channel, and the two misses at the crossings run outside CI (see the known limits).
 
 `make crossings` runs `pulse`, `startup`, `restart` and `function` at the ss and ff corners of both passive settings, each at 0 and 70 C and at 1.62 and 1.98 V. `doc/crossings.rst` keeps the table of the last run. `make records` runs the supply events that are too long for CI.
 
