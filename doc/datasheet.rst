@@ -88,11 +88,19 @@ passives), ss_cold_rc_low (ss, 1.62 V, 0 C, low passives) and ff_hot_rc_high
 and Typ is tt. The preamplifier core is simulated as extracted (capacitance
 only) and the shaper and bias as schematics. The detector is 0.2 pF with
 0.5 nA of leakage, ``out`` drives 0.5 pF, and every bench that depends on the
-peaking runs the code that the trim search picks at its corner.
+peaking runs the code that the trim search picks at its corner. The table
+is from the clean-clone ``.ci/run`` of 2026-12-23, whose ``values.csv``
+``doc/plots/spec_table.py`` turns into ``doc/spec_table.rst``.
 
 .. include:: spec_table.rst
 
-RUN_NOTE
+The trim search picked code 1 at tt, 3 at ss_cold, 2 at ff_hot, 0 at
+ss_cold_rc_low and 3 at ff_hot_rc_high. The power is judged at tt alone and
+the baseline sigma over 30 mismatch samples at tt, untrimmed. The restart row
+is the project's own, beside the specification's rows. The model row takes
+the larger of the peak errors of a 3000 e and a 30000 e hit. The model's own
+ENC at 0.5 nA lies 2.5 to 4.9 % below the transistors' at the five corners
+(122.8 e at tt).
 
 Power-up and restart
 --------------------

@@ -171,33 +171,35 @@ Verilog-A model at eleven leakages with only its ``ileak`` parameter changed.
 The model finds its own reset current, ``fb`` level and rest level of ``out``
 at each leakage from the weak-inversion law of Mf, and its ``.noise`` gives
 the ENC with the shaping of the code that the trim search picked at 0.5 nA.
-``make leakage`` ran it at tt and ss_cold in the same session as the table
-above (``signoff sim signoff/channel.toml model --corner tt,ss_cold``, runs
-in ``build/leakage/model``), with the extracted ``csa`` and the shaper and
+The model columns come from the same command that ``make leakage`` runs
+(``signoff sim signoff/channel.toml model --corner tt,ss_cold``, runs in
+``build/leakage/model``), run again on 2026-12-23 after the model's series
+noise fit was changed, while the transistor columns above are from the first
+``make leakage`` of that day, with the extracted ``csa`` and the shaper and
 bias as schematics in the characterisation.
 
 ============ ========== =============== =============== ====================
 Leakage (nA) tt ENC (e) tt out rest (V) ss_cold ENC (e) ss_cold out rest (V)
 ============ ========== =============== =============== ====================
-0.1          73.7       0.8839          71.7            0.9700
-0.2          89.2       0.8979          86.2            0.9813
-0.3          102.4      0.9118          98.7            0.9927
-0.5          124.6      0.9397          119.8           1.0154
-0.7          143.0      0.9676          137.5           1.0381
-1            166.6      1.0095          160.1           1.0723
-1.5          199.1      1.0793          191.4           1.1291
-2            226.6      1.1490          217.7           1.1857
-3            273.0      1.2883          262.0           1.2974
-4            312.5      1.4271          299.6           1.4060
-5            347.8      1.5651          333.2           1.5101
+0.1          73.9       0.8839          72.0            0.9700
+0.2          88.7       0.8979          85.8            0.9813
+0.3          101.4      0.9118          97.8            0.9927
+0.5          122.8      0.9397          118.2           1.0154
+0.7          140.6      0.9676          135.3           1.0381
+1            163.4      1.0095          157.3           1.0723
+1.5          195.1      1.0793          187.6           1.1291
+2            221.9      1.1490          213.3           1.1857
+3            267.0      1.2883          256.4           1.2974
+4            305.5      1.4271          293.0           1.4060
+5            339.9      1.5651          325.8           1.5101
 ============ ========== =============== =============== ====================
 
 Where the transistor channel still works, the model follows it. At 0.1 to
-3 nA the model's ENC lies within 11 % of the transistor points (73.7 against
-82.1 e at 0.1 nA, 166.6 against 165.7 e at 1 nA, 273.0 against 265.5 e at
+3 nA the model's ENC lies within 11 % of the transistor points (73.9 against
+82.1 e at 0.1 nA, 163.4 against 165.7 e at 1 nA, 267.0 against 265.5 e at
 3 nA, all at tt), and its rest level of ``out`` within 4 mV. By the model the
-ENC reaches the specification's 200 e near 1.5 nA at tt and between 1.5 and
-2 nA at ss_cold. The model's output has no supply rail, so it keeps its gain
+ENC reaches the specification's 200 e between 1.5 and 2 nA at both corners.
+The model's output has no supply rail, so it keeps its gain
 at 5 nA, where the transistor channel has lost it. Read the model's curve as
 the channel's noise only while ``out`` at rest plus a full-scale pulse stays
 below ``vdd`` - 0.15 V, which by the transistor points holds to 1 nA at

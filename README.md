@@ -34,7 +34,7 @@ The figures below come from `signoff run signoff/channel.toml`, as `.ci/run` ran
 | Restart after a 5 us dip to 0 V (us), project row | at most 50 | 29.5 | 29.4 | 24.7 | 21.1 | 39.2 |
 | Model against transistors, larger of the 3000 e and 30000 e peak errors (%) | at most 5 | 2.08 | 2.39 | 3.08 | 4.18 | 2.16 |
 
-The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak. It is at most 0.20 % (ff_hot_rc_high) in the same run. The `model` bench prints the model's ENC at 0.5 nA beside the transistors' `enc_e`: 124.6, 119.8, 120.5, 124.9 and 129.8 e over the same corners, MODEL_ENC_NOTE
+The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak. It is at most 0.20 % (ff_hot_rc_high) in the same run. The `model` bench prints the model's ENC at 0.5 nA beside the transistors' `enc_e`: 124.6, 119.8, 120.5, 124.9 and 129.8 e over the same corners: 122.8, 118.2, 118.7, 122.7 and 128.3 e, 2.5 to 4.9 % below the transistors' 127.6 to 133.7 e. Its series flicker comes from the difference of two `.noise` runs with 0.2 and 0.4 pF at the input, with an exponent of 0.89 at tt.
 
 `signoff run signoff/csa.toml` judges the drawn core alone: DRC clean, LVS matched, 543 fF of extracted wiring, and a preamplifier phase margin of 80.8, 80.4 and 81.5 degrees at tt, ss_cold and ff_hot with the bias and shaper schematics beside it. The full table, with its units and worst cases, is written to `build/signoff/channel/spec/table.md` by every run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
