@@ -16,7 +16,7 @@ nene-pixel is the analog front-end channel of a SKY130 pixel readout chip for th
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml`, as `.ci/run` ran it on a clean clone on this machine on 2026-12-23 (CI_MINUTES minutes for the whole of `.ci/run` on 8 cores). The `csa` core is drawn (`layout/csa.tcl`) and every bench simulates its extracted netlist with capacitance; the shaper and the bias cell are simulated as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors), and the two crossings of passives against transistors, ss_cold_rc_low (ss, 1.62 V, 0 C, low passives) and ff_hot_rc_high (ff, 1.98 V, 70 C, high passives). The verdict was VERDICT.
+The figures below come from `signoff run signoff/channel.toml`, as `.ci/run` ran it on a clean clone of commit 2587b8d on this machine on 2026-12-23 (11 minutes for the whole of `.ci/run` on 8 cores). The later commits change the model's noise fit, the docs and the figures, and no circuit or bench that this table measures. The `csa` core is drawn (`layout/csa.tcl`) and every bench simulates its extracted netlist with capacitance; the shaper and the bias cell are simulated as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors), and the two crossings of passives against transistors, ss_cold_rc_low (ss, 1.62 V, 0 C, low passives) and ff_hot_rc_high (ff, 1.98 V, 70 C, high passives). The verdict was SIGNOFF PASS on both configurations.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The figures below come from `signoff run signoff/channel.toml`, as `.ci/run` ran
 | Restart after a 5 us dip to 0 V (us), project row | at most 50 | 29.5 | 29.4 | 24.7 | 21.1 | 39.2 |
 | Model against transistors, larger of the 3000 e and 30000 e peak errors (%) | at most 5 | 2.08 | 2.39 | 3.08 | 4.18 | 2.16 |
 
-The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak. It is at most 0.20 % (ff_hot_rc_high) in the same run. The `model` bench prints the model's ENC at 0.5 nA beside the transistors' `enc_e`: 124.6, 119.8, 120.5, 124.9 and 129.8 e over the same corners: 122.8, 118.2, 118.7, 122.7 and 128.3 e, 2.5 to 4.9 % below the transistors' 127.6 to 133.7 e. Its series flicker comes from the difference of two `.noise` runs with 0.2 and 0.4 pF at the input, with an exponent of 0.89 at tt.
+The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak. It is at most 0.20 % (ff_hot_rc_high) in the same run. The `model` bench prints the model's ENC at 0.5 nA beside the transistors' `enc_e`. In the run of `make plots` on 2026-12-23, after the series noise fit below, it gave 122.8, 118.2, 118.7, 122.7 and 128.3 e over the same corners, 2.5 to 4.9 % below the transistors'. Its series flicker comes from the difference of two `.noise` runs with 0.2 and 0.4 pF at the input, with an exponent of 0.89 at tt.
 
 `signoff run signoff/csa.toml` judges the drawn core alone: DRC clean, LVS matched, 543 fF of extracted wiring, and a preamplifier phase margin of 80.8, 80.4 and 81.5 degrees at tt, ss_cold and ff_hot with the bias and shaper schematics beside it. The full table, with its units and worst cases, is written to `build/signoff/channel/spec/table.md` by every run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
