@@ -73,16 +73,42 @@ xpedestal_boost_n pedestal_boost timer_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 
 
 * Time the hold
 * timer_b is held empty while boosting and then charges from the reference. Its
-* source kicks pbias when timer_b reaches vdd, after the release.
+* source kicks pbias when timer_b reaches vdd, after the release. hold also
+* stays high while steady is low, so the lines stay shorted through a slow ramp.
 xtimer_b_src1 timer_b_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, from the reference
 xtimer_b_src2 timer_b_feed pbias timer_b_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
 xtimer_b_gate timer_b boost timer_b_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
 xtimer_b_clear timer_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
 xtimer_b_cap vdd timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; gate capacitor, no MIM corner, hold lasts about 20 us at tt
 xhold_p hold timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the hold trips near the NMOS threshold, earlier when hot
-xhold_n hold timer_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_n hold timer_b hold_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_steady_n hold_mid steady vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_steady_p hold steady vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_b_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xhold_b_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
+
+* Sense a rising supply
+* xrise_cap drives its displacement current through xrise_diode while vdd rises,
+* and steady stays low while the mirrored copy exceeds the reference copy. When
+* vdd stops, the diode node decays logarithmically, and its last e-fold near
+* the threshold sets the tail. After a 10 us ramp steady returns 16 to 22 us
+* after the ramp at tt, ss_cold and ff_hot_rc_high, before the hold ends.
+xrise_cap rise_sense vdd sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 ; 2 pF, 3.2 nA on a 1 ms ramp to 1.62 V
+xrise_diode rise_sense rise_sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt at L=1, 32 mV per e-fold at ss_cold against 39 mV for a long nfet, so a shorter tail
+xrise_mirror steady rise_sense vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; trips near 1.2 nA of sense current at ss_cold and 2.3 nA at ff_hot
+xrise_ref1 steady pbias rise_ref_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, about 40 nA at ss_cold
+xrise_ref2 rise_ref_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
+
+* Clamp the sense current
+* Add a parallel diode while a smaller copy still exceeds its reference, so a
+* fast edge leaves the sense node barely above the slow-ramp level.
+xclamp_mirror surge rise_sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 ; two thirds of xrise_mirror, so the clamp stays above the threshold
+xclamp_ref1 surge pbias clamp_ref_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as xrise_ref1
+xclamp_ref2 clamp_ref_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_inv_p surge_b surge vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
+xclamp_inv_n surge_b surge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
+xclamp_sw rise_sense surge_b clamp_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xclamp_diode clamp_mid rise_sense vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four times xrise_diode, a bounded sink rather than a short, which would empty the node
 
 * Make the sink gate
 * Copy the csa sink (1/8 at 4 uA) at a twentieth of its current: four

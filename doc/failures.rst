@@ -181,8 +181,78 @@ and then follow through their GOhm devices. The first cut passed this case only
 because its hold timer slowed down at low supply. A detector of supply rise
 would hold the timers for 22 us or more after any fast edge and push
 ``restart`` past 50 us, and a supply-level threshold below 1.62 V at ss_cold
-leaves little room against a false trip at the fast corners. The case is open
-and listed in ``signoff/pending``.
+leaves little room against a false trip at the fast corners. A sense of supply
+rise that acts on the line switches instead of the timers closed the case (next
+section).
+
+Supply-rise sense for the slow ramp
+-----------------------------------
+
+A scratch copy of the bias cell in which an ideal source held the switch gates
+high until a set time showed how late the lines may be released (``ramp_1ms``
+at ss_cold through ``signoff sim`` on a scratch configuration, extracted
+``csa``, shaper and bias schematics). Released at 960 us, ``out`` settled at
+1012.8 us but ``fb`` stayed outside 5 mV to the end of the run. Released at
+1000 us, as the ramp ends, ``fb`` was still outside at 1.2 ms. Released at
+1010 us, the channel was awake at 1010.2 us. While the supply rises at
+1.62 V/ms its displacement current into ``in`` takes part of the 0.5 nA
+leakage off the reset, so ``fb`` sits about 40 mV above its operating point.
+When the ramp stops ``fb`` falls back, and a released ``vfb`` follows it by
+about 30 mV through the gates of the reset stacks. The lines must therefore
+stay shorted until a few microseconds after the supply stops rising, at any
+supply level, which neither a timer nor a supply threshold provides. A rise
+sense was added that keeps ``hold`` high beside the hold timer, so after a
+fast edge it costs nothing as long as its tail ends before the timer does.
+Two versions were tried, on a scratch copy of the cell with copies of
+``startup.sp`` and ``ramp_1ms.sp`` that also wrote the timer nodes.
+
+1. A 2 pF MIM from ``vdd`` drove a diode-connected nfet_01v8 (W=0.42, L=4)
+   whose current was mirrored 16 times against two series L=18 PMOS copies of
+   the reference (about 40 nA at ss_cold), and ``hold`` became a NAND of
+   ``timer_b`` and the sense output. ``ramp_1ms`` at ss_cold read 1012.2 us,
+   but after a 10 us ramp the diode node decays logarithmically and
+   ``startup`` read 52.7, 64.8 and 52.4 us at tt, ss_cold and ff_hot_rc_high.
+   A mirror of 7 gave 42.3 us at ss_cold but released the lines at 1.31 V on
+   the ramp, which then never settled (``ramp_awake_us`` 1200). The margin on
+   the slow ramp and the tail after a fast edge both grow with the same product
+   of capacitance and mirror ratio, so no size met both.
+2. The diode and mirrors are nfet_01v8_lvt at L=1, which gives 32 mV per
+   e-fold of current at ss and 0 C against 39 mV for the long device, and a
+   clamp switches a diode four times the size in parallel while a second
+   mirror, two thirds of the first, still exceeds its own reference. A fast
+   edge then leaves the node barely above the slow-ramp level, and after a
+   10 us ramp the sense output returns 16 to 22 us after the ramp at tt,
+   ss_cold and ff_hot_rc_high, before the hold timer ends. Without the clamp
+   the lvt sense either missed the ramp at ss_cold or released the lines
+   5.8 us after it, too early for ``out``, and with a steady mirror of 11
+   instead of 16 the ramp was missed at ff_hot and ss_cold_rc_low. This is
+   the design.
+
+The runs of the second version on ``circuits/bias.spice``, with the extracted
+``csa`` and the shaper and bias schematics:
+
+======================== ======= ======= ======= ============== ==============
+Run                      tt      ss_cold ff_hot  ss_cold_rc_low ff_hot_rc_high
+======================== ======= ======= ======= ============== ==============
+``startup`` (us)         33.2    35.3    32.3    28.1           46.4
+``restart`` (us)         24.4    27.8    23.9    21.2           37.4
+``function`` MIP (mV)    25.67   22.19   29.46   28.61          21.72
+======================== ======= ======= ======= ============== ==============
+
+``signoff sim signoff/channel.toml BENCH --corner
+tt,ss_cold,ff_hot,ss_cold_rc_low,ff_hot_rc_high -j 3`` made the rows, and
+``signoff sim benches/records/records.toml ramp_1ms --corner ss_cold`` gave
+``ramp_awake_us`` = 1011.8 us (reference 890.0 us, ``out`` 1011.8 us, ``fb``
+1002.8 us). The copy of the ramp deck on the same cell read 1009.2 us at
+ff_hot and 1015.7 us at ss_cold_rc_low. ``dip_1v0`` at ss_cold gave 27.1 us
+and ``drift_2ms`` at tt moved ``out`` by 1.2 mV, ``fb`` by 1.0 mV and ``vfb`` by
+0.6 mV from the awake time (37.4 us) to 2 ms. The sense hangs gates on
+``pbias``, so ``noise`` was run at tt and gave 127.6 e, and ``power`` at tt
+gave 21.00 uW. With ``tests/faults/startup_gate_grounded.patch`` applied to a
+copy, ``startup`` printed no figure at any of the five corners. At the
+crossings outside CI the restart at ff with low passives, 0 C and 1.62 V now
+reads 24.2 us, while the two cases at ff with high passives and 0 C still miss
+(Crossings, section "Cases that miss a limit").
 
 Drawn core lowered the gain
 ---------------------------
