@@ -93,14 +93,16 @@ which here means that the reference current is within 5 % and ``out`` within
 1 mV of their operating point (``fb`` within 5 mV for a restart). A 10 us
 supply ramp from zero gives an awake channel after the times in the table
 above. The timers re-arm when the supply or the reference drops, so after a
-dip the channel goes through the same sequence as after power-up.
+dip the channel goes through the same sequence as after power-up. The lines
+also stay shorted while the supply is still rising, so a slow ramp is handled
+as well. A ramp over 1 ms at ss_cold gives an awake channel 1011.8 us after it
+starts (``make records``, schematic bias and shaper, extracted ``csa``).
 
-Two cases are known to fall outside that behaviour. A supply that ramps over
-1 ms at ss_cold is not awake 1.2 ms after the ramp starts, because the timers
-run out while the supply is near 1.2 V. At the crossings run outside CI,
-start-up takes 54.9 us at ff with high passives, 0 C and 1.98 V, and a restart
-at ff, 0 C and 1.62 V settles with ``out`` 1.6 mV from its operating point.
-Both are listed in ``signoff/pending`` and described in the crossings note.
+Two cases at the crossings run outside CI are known to fall outside that
+behaviour, both at ff with high passives and 0 C. Start-up takes 54.2 us at
+1.98 V, and a restart at 1.62 V ends with ``fb`` 58 mV from its operating
+point. Both are listed in ``signoff/pending`` and described in the crossings
+note.
 
 Leakage
 -------

@@ -142,8 +142,10 @@ run and the tail after a hit.
      - Project row ``restart`` at the five corners (awake within 50 us of
        the supply's return after a 5 us dip to 0 V). ``make records`` runs a
        20 us dip to 1.0 V and a 1 ms supply ramp at ss_cold. The slow ramp
-       is still missed (README, known limits), and two restart cases miss at
-       the crossings (``doc/crossings.rst``).
+       is met since the supply-rise sense was added (Design failures,
+       section "Supply-rise sense for the slow ramp"), and one start-up and
+       one restart case miss at the crossings (Crossings, section "Cases
+       that miss a limit").
    * - 11
      - The lines were released from their fast-charge switches away from
        their DC values, so ``vfb``, ``fb`` and ``out`` kept moving for
@@ -156,9 +158,10 @@ run and the tail after a hit.
        (reference within 5 %, ``out`` within 1 mV, ``fb`` within 5 mV);
        ``noise`` prints ``noise_op_error_mv`` and ``noise_op_fb_error_mv``
        and gives no ENC beyond 1 mV and 5 mV. ``make records`` runs the
-       channel to 2 ms at tt: from the awake time (37.7 us) to 2 ms ``out``
-       moves 1.2 mV, ``fb`` 0.8 mV and ``vfb`` 0.4 mV, against 3, 45 and
-       61 mV on the first cut.
+       channel to 2 ms at tt: from the awake time (37.4 us) to 2 ms ``out``
+       moves 1.2 mV, ``fb`` 1.0 mV and ``vfb`` 0.6 mV with the supply-rise
+       sense (0.8 and 0.4 mV for ``fb`` and ``vfb`` before it), against 3,
+       45 and 61 mV on the first cut.
    * - 12
      - Above about 1 nA of leakage the shaper baseline climbs and ``pz`` -
        ``fb`` shrinks, so full scale no longer fits.

@@ -34,6 +34,14 @@ The figures below come from `signoff run signoff/channel.toml`, as `.ci/run` ran
 | Restart after a 5 us dip to 0 V (us), project row | at most 50 | 29.5 | 29.4 | 24.7 | 21.1 | 39.2 |
 | Model against transistors (%) | at most 5 | not built | not built | not built | not built | not built |
 
+The bias cell has since gained a supply-rise sense (Design failures, section "Supply-rise sense for the slow ramp"), and no `signoff run` has been made with it. `signoff sim signoff/channel.toml BENCH --corner tt,ss_cold,ff_hot,ss_cold_rc_low,ff_hot_rc_high -j 3` on the new cell gives the rows below, with the extracted `csa` and the shaper and bias schematics. The same command at tt alone gives 127.6 e for `noise` and 21.00 uW for `power`.
+
+| Row | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|
+| Start-up (us) | 33.2 | 35.3 | 32.3 | 28.1 | 46.4 |
+| Restart (us) | 24.4 | 27.8 | 23.9 | 21.2 | 37.4 |
+| MIP peak after power-up (mV) | 25.67 | 22.19 | 29.46 | 28.61 | 21.72 |
+
 The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak. It is at most 0.20 % (ff_hot_rc_high) in the same run.
 
 `signoff run signoff/csa.toml` judges the drawn core alone: DRC clean, LVS matched, 543 fF of extracted wiring, and a preamplifier phase margin of 80.8, 80.4 and 81.5 degrees at tt, ss_cold and ff_hot with the bias and shaper schematics beside it. The full table, with its units and worst cases, is written to `build/signoff/channel/spec/table.md` by every run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -132,14 +140,14 @@ The datasheet, written as a user guide with pins, operating conditions, trim, ch
 - `signoff/channel.toml` (kind `models`) simulates every bench at the five corners with the extracted core, runs the 30-sample mismatch run for the baseline, and plants `tests/faults/startup_gate_grounded.patch`, which ties the gate of the reference's start-up device to `vss` and must make the `startup` row fail. It adds the project row `restart` to the locked rows.
 - `signoff/csa.toml` (kind `analog`) runs DRC, LVS and extraction on the drawn core and its phase margin row at tt, ss_cold and ff_hot. It plants `tests/faults/mf_drain_via_open.patch`, which leaves out a via1 of the Mf drain and must fail LVS.
 
-The locked limits in `signoff/*.limits.toml` are copies that are never edited. Open items are listed in `signoff/pending`: the Verilog-A model with its row and its fault, the leakage run and the datasheet, and the 1 ms supply ramp at ss_cold, which does not wake the channel (see the known limits).
+The locked limits in `signoff/*.limits.toml` are copies that are never edited. Open items are listed in `signoff/pending`: the Verilog-A model with its row and its fault, the leakage run and the datasheet, and the crossings that miss outside CI (see the known limits).
 
 `make crossings` runs `pulse`, `startup`, `restart` and `function` at the ss and ff corners of both passive settings, each at 0 and 70 C and at 1.62 and 1.98 V. `doc/crossings.rst` keeps the table of the last run. `make records` runs the supply events that are too long for CI.
 
 ## Known limits
 
-- A supply that ramps over 1 ms does not wake the channel at ss_cold within 1.2 ms, the end of the recorded run. The power-on timers run out while the supply is still near 1.2 V, so the filtered lines are released before their raw nodes reach DC (`make records`, bench `ramp_1ms`). A 10 us ramp is handled, and after a 20 us dip to 1.0 V at ss_cold the channel is awake 28.8 us after the supply returns (`make records`).
+- The line switches stay closed while the supply rises faster than about 0.6 V/ms at ss_cold (about 1.2 V/ms at ff_hot), and for 10 to 25 us after it stops. A supply that ramps over 1 ms therefore wakes the channel at ss_cold 1011.8 us after the ramp starts, and after a 20 us dip to 1.0 V at ss_cold the channel is awake 27.1 us after the supply returns (`make records`, benches `ramp_1ms` and `dip_1v0`). The slopes are estimated from the sense current at which the switches release. Supply ripple was not simulated, and a rise steep and long enough to trip the sense shorts the filters while it lasts.
 - At ff_hot and ff_hot_rc_high `pz` - `fb` rests at 0.20 V and stays there during a full-scale hit (`function` bench), because `vref` falls with temperature faster than `fb`. Mpz stays saturated, but with less margin than the 0.35 V aimed for.
 - At the ff corners `in` rests only 0.11 to 0.13 V below `vdd`, which leaves the pedestal and kick devices near the edge of saturation.
 - The bias cell ties the bodies of its filter switches and pseudo-resistors to their own nodes. In layout these NMOS devices need isolated p-wells (deep n-well).
-- Start-up at ff_hot_rc_high takes 44.5 us against the 50 us limit, because the hold timer's current follows the resistor corner. At the crossings outside CI it takes 54.9 us at ff, high passives, 0 C and 1.98 V, and a restart at ff, 0 C and 1.62 V leaves `out` 1.6 mV from its operating point (`doc/crossings.rst`).
+- Start-up at ff_hot_rc_high takes 46.4 us against the 50 us limit (44.5 us in the sign-off run above, before the rise sense), because the hold timer's current follows the resistor corner. At the crossings outside CI it takes 54.2 us at ff, high passives, 0 C and 1.98 V, and a restart at ff, high passives, 0 C and 1.62 V ends with `fb` 58 mV from its operating point (Crossings, section "Cases that miss a limit").
