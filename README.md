@@ -134,16 +134,16 @@ The datasheet, written as a user guide with pins, operating conditions, trim, ch
 - `signoff/channel.toml` (kind `models`) simulates every bench at the five corners with the extracted core, runs the 30-sample mismatch run for the baseline, and runs the `model` command bench (`model/bench.py`). That bench characterises the `csa` and the shaper with the real bias cell at the corner (AC, `.noise`, DC steps and a DC sweep of the shaper output), writes the model's parameters, and compares the model with the transistor channel on a 3000 e and a 30000 e hit. It plants two circuit faults: `tests/faults/startup_gate_grounded.patch` ties the gate of the reference's start-up device to `vss` and must make the `startup` row fail, and `tests/faults/pz_wire_load_picofarads.patch` enters the wire load on `pz` as 10 pF instead of 10 fF, which the blocks do not see, and must make the `model` row fail. It adds the project row `restart` to the locked rows.
 - `signoff/csa.toml` (kind `analog`) runs DRC, LVS and extraction on the drawn core and its phase margin row at tt, ss_cold and ff_hot. It plants `tests/faults/mf_drain_via_open.patch`, which leaves out a via1 of the Mf drain and must fail LVS.
 
-The locked limits in `signoff/*.limits.toml` are copies that are never edited. Open items are listed in `signoff/pending`: the 1 ms supply ramp at ss_cold, which does not wake the channel, and the two misses at the crossings run outside CI (see the known limits).
+The locked limits in `signoff/*.limits.toml` are copies that are never edited. Open items are listed in `signoff/pending`: the two misses at the crossings run outside CI (see the known limits).
 
 `make crossings` runs `pulse`, `startup`, `restart` and `function` at the ss and ff corners of both passive settings, each at 0 and 70 C and at 1.62 and 1.98 V. `doc/crossings.rst` keeps the table of the last run. `make records` runs the supply events that are too long for CI.
 
 ## Known limits
 
-- A supply that ramps over 1 ms does not wake the channel at ss_cold within 1.2 ms, the end of the recorded run. The power-on timers run out while the supply is still near 1.2 V, so the filtered lines are released before their raw nodes reach DC (`make records`, bench `ramp_1ms`). A 10 us ramp is handled, and after a 20 us dip to 1.0 V at ss_cold the channel is awake 28.8 us after the supply returns (`make records`).
+- The line switches stay closed while the supply rises faster than about 0.6 V/ms at ss_cold (about 1.2 V/ms at ff_hot), and for 10 to 25 us after it stops. A supply that ramps over 1 ms therefore wakes the channel at ss_cold 1011.8 us after the ramp starts, and after a 20 us dip to 1.0 V at ss_cold the channel is awake 27.1 us after the supply returns (`make records`, benches `ramp_1ms` and `dip_1v0`). The slopes are estimated from the sense current at which the switches release. Supply ripple was not simulated, and a rise steep and long enough to trip the sense shorts the filters while it lasts.
 - At ff_hot and ff_hot_rc_high `pz` - `fb` rests at 0.20 V and stays there during a full-scale hit (`function` bench), because `vref` falls with temperature faster than `fb`. Mpz stays saturated, but with less margin than the 0.35 V aimed for.
 - Full scale and the ENC limit hold up to 1 nA of detector leakage at tt and ss_cold, and not at 3 nA (`make leakage`, `doc/leakage.rst`). The model puts the ENC limit near 1.5 nA at tt.
 - At ss_cold_rc_low the preamplifier's open-loop gain is only about 160 at rest, because `h` rests at 1.26 V and leaves the PMOS load 0.36 V at 1.62 V, so the load sits in triode. Every row holds there, and the model meets its row with its largest error (4.2 %) at that corner.
 - At the ff corners `in` rests only 0.11 to 0.13 V below `vdd`, which leaves the pedestal and kick devices near the edge of saturation.
 - The bias cell ties the bodies of its filter switches and pseudo-resistors to their own nodes. In layout these NMOS devices need isolated p-wells (deep n-well).
-- Start-up at ff_hot_rc_high takes 44.5 us against the 50 us limit, because the hold timer's current follows the resistor corner. At the crossings outside CI it takes 54.9 us at ff, high passives, 0 C and 1.98 V, and a restart at ff, 0 C and 1.62 V leaves `out` 1.6 mV from its operating point (`doc/crossings.rst`).
+- Start-up at ff_hot_rc_high takes 46.4 us against the 50 us limit (44.5 us in the sign-off run above, before the rise sense), because the hold timer's current follows the resistor corner. At the crossings outside CI it takes 54.2 us at ff, high passives, 0 C and 1.98 V, and a restart at ff, high passives, 0 C and 1.62 V ends with `fb` 58 mV from its operating point (Crossings, section "Cases that miss a limit").
