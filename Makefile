@@ -138,7 +138,7 @@ plot-inputs:
 # Supply events too long for CI, at ss_cold
 records: layout
 	@mkdir -p build/records
-	@status=0; for bench in dip_1v0 ramp_1ms drift_2ms; do \
+	@status=0; for bench in dip_1v0 ramp_1ms drift_2ms ripple_10k; do \
 		corner=ss_cold; [ $$bench = drift_2ms ] && corner=tt; \
 		echo "== $$bench at $$corner"; \
 		signoff sim benches/records/records.toml $$bench --corner $$corner --out build/records/$$bench \

@@ -140,7 +140,7 @@ The locked limits in `signoff/*.limits.toml` are copies that are never edited. O
 
 ## Known limits
 
-- The line switches stay closed while the supply rises faster than about 0.6 V/ms at ss_cold (about 1.2 V/ms at ff_hot), and for 10 to 25 us after it stops. A supply that ramps over 1 ms therefore wakes the channel at ss_cold 1011.8 us after the ramp starts, and after a 20 us dip to 1.0 V at ss_cold the channel is awake 27.1 us after the supply returns (`make records`, benches `ramp_1ms` and `dip_1v0`). The slopes are estimated from the sense current at which the switches release. Supply ripple was not simulated, and a rise steep and long enough to trip the sense shorts the filters while it lasts.
+- The line switches stay closed while the supply rises faster than about 0.6 V/ms at ss_cold (about 1.2 V/ms at ff_hot), and for 10 to 25 us after it stops. A supply that ramps over 1 ms therefore wakes the channel at ss_cold 1011.8 us after the ramp starts, and after a 20 us dip to 1.0 V at ss_cold the channel is awake 27.1 us after the supply returns (`make records`, benches `ramp_1ms` and `dip_1v0`). The slopes are estimated from the sense current at which the switches release. A rise steep and long enough to trip the sense shorts the filters while it lasts. A ripple of 20 mV at 10 kHz (slopes up to 1.26 V/ms) does not trip it at tt or ss_cold (`signoff sim benches/records/records.toml ripple_10k --corner tt,ss_cold`, bench `ripple_10k`), but it moves `out` by 87 mV (tt) and 98 mV (ss_cold) peak to peak, so the channel needs a clean supply. The same run on the cell before the sense gave the same output.
 - At ff_hot and ff_hot_rc_high `pz` - `fb` rests at 0.20 V and stays there during a full-scale hit (`function` bench), because `vref` falls with temperature faster than `fb`. Mpz stays saturated, but with less margin than the 0.35 V aimed for.
 - Full scale and the ENC limit hold up to 1 nA of detector leakage at tt and ss_cold, and not at 3 nA (`make leakage`, `doc/leakage.rst`). The model puts the ENC limit near 1.5 nA at tt.
 - At ss_cold_rc_low the preamplifier's open-loop gain is only about 160 at rest, because `h` rests at 1.26 V and leaves the PMOS load 0.36 V at 1.62 V, so the load sits in triode. Every row holds there, and the model meets its row with its largest error (4.2 %) at that corner.
