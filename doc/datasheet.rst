@@ -50,6 +50,9 @@ Temperature                  0 to 70 C
 Detector capacitance         0.2 pF
 Detector leakage             0.5 nA nominal; full scale and ENC hold to
                              1 nA (see Leakage)
+Supply ripple                keep well below 20 mV; 20 mV at 10 kHz moves
+                             ``out`` by 87 to 98 mV peak to peak (record
+                             ``ripple_10k``)
 Load on ``out``              0.5 pF
 Charge per hit               300 to 30000 e, positive into ``in``
 ============================ =============================================
@@ -146,7 +149,9 @@ ss_cold 3            1.294        22.40            186.4             259.4
 ======= ============ ============ ================ ================= =======
 
 The table comes from ``make leakage`` on 2026-12-23 (extracted core, shaper
-and bias as schematics), which also ran 0.1 and 5 nA. The leakage note keeps
+and bias as schematics), which also ran 0.1 and 5 nA. It was run before the
+supply-rise sense was added to the bias cell. The sense is idle once the
+supply has settled, and it was not run again with it. The leakage note keeps
 the full table. At 3 nA the 30000 e peak is only 9.45 (tt) and 8.32
 (ss_cold) times the 3000 e peak, and at 5 nA the baseline sits within 0.2 V
 of ``vdd`` and the channel has lost its gain.

@@ -59,6 +59,11 @@ the bias cell as schematics, which is what ``signoff sim`` does in this
 project. ``signoff sim`` reports its rows as "on the schematic", while the
 ``cells.spice`` of every run holds the ``csa`` as extracted by Magic.
 
+These runs and the model's sweep below were made before the supply-rise sense
+was added to the bias cell (Design failures, section "Supply-rise sense for
+the slow ramp"). The sense is idle once the supply has settled, and the sweep
+was not run again with it.
+
 ======= ============ ============ ================ ================= ========== ============== =======
 Corner  Leakage (nA) out rest (V) 3000 e peak (mV) 30000 e peak (mV) Peak ratio Undershoot (%) ENC (e)
 ======= ============ ============ ================ ================= ========== ============== =======

@@ -16,25 +16,25 @@ nene-pixel is the analog front-end channel of a SKY130 pixel readout chip for th
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml`, as `.ci/run` ran it on a clean clone of commit 2587b8d on this machine on 2026-12-23 (11 minutes for the whole of `.ci/run` on 8 cores). The later commits change the model's noise fit, the docs and the figures, and no circuit or bench that this table measures. The `csa` core is drawn (`layout/csa.tcl`) and every bench simulates its extracted netlist with capacitance; the shaper and the bias cell are simulated as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors), and the two crossings of passives against transistors, ss_cold_rc_low (ss, 1.62 V, 0 C, low passives) and ff_hot_rc_high (ff, 1.98 V, 70 C, high passives). The verdict was SIGNOFF PASS on both configurations.
+The figures below come from `signoff run signoff/channel.toml`, as `.ci/run` ran it on a clean clone of commit cf30812, with the shared lock beside it, on this machine on 2026-12-23 (12 minutes for the whole of `.ci/run` on 8 cores). The `csa` core is drawn (`layout/csa.tcl`) and every bench simulates its extracted netlist with capacitance; the shaper and the bias cell are simulated as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors), and the two crossings of passives against transistors, ss_cold_rc_low (ss, 1.62 V, 0 C, low passives) and ff_hot_rc_high (ff, 1.98 V, 70 C, high passives). The verdict was SIGNOFF PASS on both configurations.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|
-| ENC (e rms) | at most 200 (stretch 140) | 127.6 | 123.1 | 124.8 | 125.9 | 133.7 |
-| Conversion gain (mV/fC) | 40 to 70 | 53.42 | 46.16 | 61.29 | 59.48 | 45.19 |
+| ENC (e rms) | at most 200 (stretch 140) | 127.6 | 123.1 | 124.8 | 125.8 | 133.8 |
+| Conversion gain (mV/fC) | 40 to 70 | 53.41 | 46.16 | 61.29 | 59.52 | 45.19 |
 | Peaking time (us) | 0.8 to 1.3 | 1.041 (code 1) | 0.969 (code 3) | 0.936 (code 2) | 1.017 (code 0) | 1.111 (code 3) |
 | Linearity, 300 to 30000 e (%) | at most 1 | 0.55 | 0.55 | 0.52 | 0.84 | 0.49 |
-| Residual 15 us after 30000 e (%) | at most 1 | 0.035 | 0.037 | 0.012 | 0.017 | 0.026 |
-| Baseline sigma, 30 mismatch samples (mV) | at most 15 | 8.81 | - | - | - | - |
-| Power (uW) | at most 22 at tt | 20.93 | - | - | - | - |
-| MIP peak after power-up (mV) | 19.2 to 33.6 | 25.67 | 22.19 | 29.45 | 28.59 | 21.72 |
+| Residual 15 us after 30000 e (%) | at most 1 | 0.038 | 0.040 | 0.016 | 0.019 | 0.029 |
+| Baseline sigma, 30 mismatch samples (mV) | at most 15 | 8.77 | - | - | - | - |
+| Power (uW) | at most 22 at tt | 21.00 | - | - | - | - |
+| MIP peak after power-up (mV) | 19.2 to 33.6 | 25.67 | 22.19 | 29.46 | 28.61 | 21.72 |
 | Preamplifier phase margin (deg) | at least 60 | 80.8 | 80.4 | 81.5 | 86.8 | 79.7 |
 | Shaper phase margin (deg) | at least 60 | 105.0 | 104.4 | 106.5 | 104.7 | 106.2 |
-| Start-up (us) | at most 50 | 37.7 | 36.8 | 32.3 | 27.9 | 44.5 |
-| Restart after a 5 us dip to 0 V (us), project row | at most 50 | 29.5 | 29.4 | 24.7 | 21.1 | 39.2 |
-| Model against transistors, larger of the 3000 e and 30000 e peak errors (%) | at most 5 | 2.08 | 2.39 | 3.08 | 4.18 | 2.16 |
+| Start-up (us) | at most 50 | 33.2 | 35.3 | 32.3 | 28.1 | 46.4 |
+| Restart after a 5 us dip to 0 V (us), project row | at most 50 | 24.4 | 27.8 | 23.9 | 21.2 | 37.4 |
+| Model against transistors, larger of the 3000 e and 30000 e peak errors (%) | at most 5 | 2.08 | 2.39 | 3.08 | 4.14 | 2.17 |
 
-The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak. It is at most 0.20 % (ff_hot_rc_high) in the same run. The `model` bench prints the model's ENC at 0.5 nA beside the transistors' `enc_e`. In the run of `make plots` on 2026-12-23, after the series noise fit below, it gave 122.8, 118.2, 118.7, 122.7 and 128.3 e over the same corners, 2.5 to 4.9 % below the transistors'. Its series flicker comes from the difference of two `.noise` runs with 0.2 and 0.4 pF at the input, with an exponent of 0.89 at tt.
+The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak. It is at most 0.17 % (ff_hot_rc_high) in the same run. The `model` bench prints the model's ENC at 0.5 nA beside the transistors' `enc_e`. In the same run it gave 122.8, 118.2, 118.7, 122.7 and 128.3 e over the same corners, 2.5 to 4.9 % below the transistors'. Its series flicker comes from the difference of two `.noise` runs with 0.2 and 0.4 pF at the input, with an exponent of 0.89 at tt.
 
 `signoff run signoff/csa.toml` judges the drawn core alone: DRC clean, LVS matched, 543 fF of extracted wiring, and a preamplifier phase margin of 80.8, 80.4 and 81.5 degrees at tt, ss_cold and ff_hot with the bias and shaper schematics beside it. The full table, with its units and worst cases, is written to `build/signoff/channel/spec/table.md` by every run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -75,7 +75,7 @@ With the extracted core the same bench gives 127.6 e at tt (table above). The ki
 | `doc/noise_budget.png` | `doc/plots/noise_budget.py` | `make noise-compare`: the closed-form budget against `.noise` at tt on the schematics |
 | `doc/csa_layout.png` | `layout/render_png.py` | the drawn core from `make layout` |
 
-The committed figures were drawn on 2026-12-23 by `make plots`, after `make leakage` and `make noise-compare` in the same working tree. In that run of the model bench the model's peaks lie within 2.1 to 4.2 % of the transistors' over the five corners, the same figures as the sign-off run above.
+The committed figures were drawn on 2026-12-23 by `make plots`, after `make leakage` and `make noise-compare` in the same working tree. In that run of the model bench the model's peaks lie within 2.1 to 4.2 % of the transistors' over the five corners. These figures and the leakage runs behind `enc_leakage.png` were made before the supply-rise sense was added to the bias cell, which is idle once the supply has settled, and were not drawn again with it.
 
 ## Quick start
 
@@ -143,7 +143,7 @@ The locked limits in `signoff/*.limits.toml` are copies that are never edited. O
 - The line switches stay closed while the supply rises faster than about 0.6 V/ms at ss_cold (about 1.2 V/ms at ff_hot), and for 10 to 25 us after it stops. A supply that ramps over 1 ms therefore wakes the channel at ss_cold 1011.8 us after the ramp starts, and after a 20 us dip to 1.0 V at ss_cold the channel is awake 27.1 us after the supply returns (`make records`, benches `ramp_1ms` and `dip_1v0`). The slopes are estimated from the sense current at which the switches release. A rise steep and long enough to trip the sense shorts the filters while it lasts. A ripple of 20 mV at 10 kHz (slopes up to 1.26 V/ms) does not trip it at tt or ss_cold (`signoff sim benches/records/records.toml ripple_10k --corner tt,ss_cold`, bench `ripple_10k`), but it moves `out` by 87 mV (tt) and 98 mV (ss_cold) peak to peak, so the channel needs a clean supply. The same run on the cell before the sense gave the same output.
 - At ff_hot and ff_hot_rc_high `pz` - `fb` rests at 0.20 V and stays there during a full-scale hit (`function` bench), because `vref` falls with temperature faster than `fb`. Mpz stays saturated, but with less margin than the 0.35 V aimed for.
 - Full scale and the ENC limit hold up to 1 nA of detector leakage at tt and ss_cold, and not at 3 nA (`make leakage`, `doc/leakage.rst`). The model puts the ENC limit near 1.5 nA at tt.
-- At ss_cold_rc_low the preamplifier's open-loop gain is only about 160 at rest, because `h` rests at 1.26 V and leaves the PMOS load 0.36 V at 1.62 V, so the load sits in triode. Every row holds there, and the model meets its row with its largest error (4.2 %) at that corner.
+- At ss_cold_rc_low the preamplifier's open-loop gain is only about 160 at rest, because `h` rests at 1.26 V and leaves the PMOS load 0.36 V at 1.62 V, so the load sits in triode. Every row holds there, and the model meets its row with its largest error (4.1 %) at that corner.
 - At the ff corners `in` rests only 0.11 to 0.13 V below `vdd`, which leaves the pedestal and kick devices near the edge of saturation.
 - The bias cell ties the bodies of its filter switches and pseudo-resistors to their own nodes. In layout these NMOS devices need isolated p-wells (deep n-well).
-- Start-up at ff_hot_rc_high takes 46.4 us against the 50 us limit (44.5 us in the sign-off run above, before the rise sense), because the hold timer's current follows the resistor corner. At the crossings outside CI it takes 54.2 us at ff, high passives, 0 C and 1.98 V, and a restart at ff, high passives, 0 C and 1.62 V ends with `fb` 58 mV from its operating point (Crossings, section "Cases that miss a limit").
+- Start-up at ff_hot_rc_high takes 46.4 us against the 50 us limit (44.5 us before the supply-rise sense), because the hold timer's current follows the resistor corner. At the crossings outside CI it takes 54.2 us at ff, high passives, 0 C and 1.98 V, and a restart at ff, high passives, 0 C and 1.62 V ends with `fb` 58 mV from its operating point (Crossings, section "Cases that miss a limit").
