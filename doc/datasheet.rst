@@ -68,14 +68,15 @@ ratio R2/R1 and therefore the gain change little with the code.
 ==== ========= ============ ===== ==================== =====================
 Code ``tp1``   ``tp0``      Units Peaking at tt (us)   Gain at tt (mV/fC)
 ==== ========= ============ ===== ==================== =====================
-0    0         0            31    1.391                55.07
-1    0         1            22    1.041                53.42
+0    0         0            31    1.391                55.06
+1    0         1            22    1.041                53.41
 2    1         0            25    1.155                54.68
-3    1         1            16    0.807                51.91
+3    1         1            16    0.807                51.90
 ==== ========= ============ ===== ==================== =====================
 
 The peaking times and gains per code come from the ``pulse`` bench at tt
-(extracted core). Choose the code once per chip by measuring the peaking time
+(extracted core) in the clean-clone ``.ci/run`` of 2026-12-23 that made the
+characteristics below. Choose the code once per chip by measuring the peaking time
 with a test charge at each code and keeping the one nearest 1.02 us. The
 sign-off benches do the same in ``benches/trim.spice``, and the codes that
 they pick are listed with the characteristics below.
@@ -130,7 +131,7 @@ note.
 Leakage
 -------
 
-The reset carries the detector leakage, and the 56 Mpz stacks carry 53 to 55
+The reset carries the detector leakage, and the 56 Mpz stacks carry 52 to 55
 times that current through R2. The baseline of ``out`` therefore climbs by
 about 140 mV/nA at tt (about 110 mV/nA at ss_cold, where the trim picks the
 shortest code), and the reset's shot noise grows with it.

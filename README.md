@@ -101,10 +101,10 @@ The datasheet, written as a user guide with pins, operating conditions, trim, ch
 
 | Code (`tp1 tp0`) | R1 and R2 units | Scale | Peaking at tt (us) | Gain at tt (mV/fC) |
 |---|---|---|---|---|
-| 0 (00) | 31 | 1.41 | 1.391 | 55.07 |
-| 1 (01) | 22 | 1.00 | 1.041 | 53.42 |
+| 0 (00) | 31 | 1.41 | 1.391 | 55.06 |
+| 1 (01) | 22 | 1.00 | 1.041 | 53.41 |
 | 2 (10) | 25 | 1.14 | 1.155 | 54.68 |
-| 3 (11) | 16 | 0.73 | 0.807 | 51.91 |
+| 3 (11) | 16 | 0.73 | 0.807 | 51.90 |
 
 `tp1` shorts six units of each chain and `tp0` nine, so code 2 lies between codes 0 and 1. The switches are CMOS transmission gates, which conduct at every corner. The peaking times and gains per code are from the `pulse` bench at tt in the run above. Every bench whose figure depends on the peaking (`pulse`, `noise`, `linearity`, `recovery`, `function`) includes `benches/trim.spice`, which powers the channel up at each code and keeps the code whose peaking lies nearest 1.02 us.
 
