@@ -82,8 +82,8 @@ xtimer_b_clear timer_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1
 xtimer_b_cap vdd timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; gate capacitor, no MIM corner, hold lasts about 20 us at tt
 xhold_p hold timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the hold trips near the NMOS threshold, earlier when hot
 xhold_n hold timer_b hold_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_steady_n hold_mid steady vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_steady_p hold steady vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_steady_n hold_mid steady vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; in series with xhold_n, so hold falls only when both inputs are high
+xhold_steady_p hold steady vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak like xhold_p, so the NAND keeps its trip point
 xhold_b_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xhold_b_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 
@@ -104,7 +104,7 @@ xrise_ref2 rise_ref_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1
 * fast edge leaves the sense node barely above the slow-ramp level.
 xclamp_mirror surge rise_sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 ; two thirds of xrise_mirror, so the clamp stays above the threshold
 xclamp_ref1 surge pbias clamp_ref_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as xrise_ref1
-xclamp_ref2 clamp_ref_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclamp_ref2 clamp_ref_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
 xclamp_inv_p surge_b surge vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xclamp_inv_n surge_b surge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xclamp_sw rise_sense surge_b clamp_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
