@@ -60,6 +60,14 @@ alter vpz dc = $&vref_level
 op"""
 
 
+def input_noise(output, source, path):
+    """Control lines that write the input-referred noise density in A^2/Hz or V^2/Hz."""
+    return (f"noise {output} {source} dec 20 10 100meg\n"
+            "setplot previous\n"
+            "let density = inoise_spectrum * inoise_spectrum\n"
+            f"wrdata {path} density")
+
+
 class BenchError(Exception):
     pass
 
@@ -232,15 +240,9 @@ alter vpz acmag = 0
 alter isig acmag = 1
 
 * Refer the noise to the input at two detector capacitances
-noise v(sense) isig dec 20 10 100meg
-setplot previous
-let density = inoise_spectrum * inoise_spectrum
-wrdata csa_noise_a.txt density
+{input_noise("v(sense)", "isig", "csa_noise_a.txt")}
 alter cextra = {EXTRA_DETECTOR}
-noise v(sense) isig dec 20 10 100meg
-setplot previous
-let density = inoise_spectrum * inoise_spectrum
-wrdata csa_noise_b.txt density
+{input_noise("v(sense)", "isig", "csa_noise_b.txt")}
 .endc
 .end
 """
@@ -306,10 +308,7 @@ let r1_im = imag(-i(vpz))
 wrdata shaper_ac.txt out_re out_im r1_re r1_im
 
 * Refer the shaper noise to the held input
-noise v(out) vpz dec 20 10 100meg
-setplot previous
-let density = inoise_spectrum * inoise_spectrum
-wrdata shaper_noise.txt density
+{input_noise("v(out)", "vpz", "shaper_noise.txt")}
 .endc
 .end
 """
