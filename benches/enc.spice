@@ -19,6 +19,7 @@ let supply = v(supply_value)
 let tp0_level = supply * bit0
 let tp1_level = supply * bit1
 alter vdd dc = $&supply
+alter vdd_in dc = $&supply
 alter vtp0 dc = $&tp0_level
 alter vtp1 dc = $&tp1_level
 op

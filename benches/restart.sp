@@ -12,6 +12,8 @@
 * tp0 is a logic level from the same supply, so it dips too.
 vdd vdd 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start + dip_edge} {dip_level}
 + {dip_start + dip_edge + dip_length} {dip_level} {dip_start + 2 * dip_edge + dip_length} {vdd})
+vdd_in vdd_in 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start + dip_edge} {dip_level}
++ {dip_start + dip_edge + dip_length} {dip_level} {dip_start + 2 * dip_edge + dip_length} {vdd})
 vtp0 tp0_drive 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start + dip_edge} {dip_level}
 + {dip_start + dip_edge + dip_length} {dip_level} {dip_start + 2 * dip_edge + dip_length} {vdd})
 rtp0 tp0_drive tp0 1k
@@ -20,7 +22,8 @@ vtp1 tp1 0 0
 vdet det 0 2.5
 xdet in det detector
 
-xch in out tp0 tp1 vdd 0 channel
+vtest test_in 0 dc 0
+xch in out tp0 tp1 test_in vdd_in vdd 0 channel
 cload out 0 0.5p
 
 .save v(out) v(xch.fb) v(xch.xbias.rsense)
@@ -34,6 +37,7 @@ set dip_plot = $curplot
 * Find the operating point with static supply and trim
 echo "running the operating point"
 alter vdd dc = $&supply
+alter vdd_in dc = $&supply
 alter vtp0 dc = $&supply
 op
 strcmp op_missing $curplot $dip_plot

@@ -7,6 +7,7 @@
 
 * dc supply and trim levels for the small-signal runs
 vdd vdd 0 dc {vdd}
+vdd_in vdd_in 0 dc {vdd}
 vtp0 tp0_drive 0 dc {vdd*tp0}
 rtp0 tp0_drive tp0 1k
 vtp1 tp1_drive 0 dc {vdd*tp1}
@@ -18,9 +19,10 @@ isig det in dc 0 pwl(0 0 2u 0 2.002u 26.7n 2.018u 26.7n 2.02u 0
 + 8u 0 8.002u 267n 8.018u 267n 8.02u 0)
 
 * channel opened at its two joints, wired as in the channel cell
-xcsa in amp_out fb pz vdd 0 vbp vcp vcn vbn vsf vfb vped csa
+vtest test_in 0 dc 0
+xcsa in amp_out fb pz test_in vdd_in vdd 0 vbp vcp vcn vbn vsf vfb vped csa
 xshaper pz sum inn out vref vota tp0 tp1 vdd 0 shaper
-xbias vdd 0 vbp vcp vcn vbn vsf vfb vref vota vped bias
+xbias vdd_in vdd 0 vbp vcp vcn vbn vsf vfb vref vota vped bias
 cwire_pz pz 0 10f
 cwire_out out 0 10f
 cwire_vfb vfb 0 10f

@@ -15,6 +15,7 @@ set ramp_plot = $curplot
 * Find the operating point with static supply and trim
 echo "running the operating point"
 alter vdd dc = $&supply
+alter vdd_in dc = $&supply
 alter vtp0 dc = $&supply
 op
 strcmp op_missing $curplot $ramp_plot

@@ -1,6 +1,6 @@
 * Channel bias generator
 
-.subckt bias vdd vss vbp vcp vcn vbn vsf vfb vref vota vped
+.subckt bias vdd_in vdd vss vbp vcp vcn vbn vsf vfb vref vota vped
 
 * Set the reference current
 xcore_ndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; core diode, 0.42 uA per branch
@@ -10,7 +10,7 @@ xcore_k3 pbias nbias rsense vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.
 xcore_k4 pbias nbias rsense vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one of four units, K = 4
 xcore_pdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.43 l=4 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 ; 0.42 uA at the source's L, trimmed for 1.0 uA there
 xcore_pmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.43 l=4 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 ; equal branch currents
-xcore_res rsense vss vss sky130_fd_pr__res_high_po w=0.35 l=195 ; about 195 kOhm for 0.42 uA per branch
+xcore_res rsense vss vss sky130_fd_pr__res_high_po w=0.35 l=226 ; about 226 kOhm for 0.32 uA per branch
 
 * Start the core
 * Pull kick up while timer_a is low. Once the core runs, xstart_sense holds
@@ -140,8 +140,8 @@ xcn_triode8 cn_low7 cn_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14.3 ad=0.12
 * Bias the PMOS cascode
 xcp_sink vcp nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.18 uA
 xcp_diode vcp vcp cp_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; density of the csa cascode at its L
-xcp_triode1 cp_mid vcp cp_high vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, source Vdsat plus 0.1 V
-xcp_triode2 cp_high vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
+xcp_triode1 cp_mid vcp cp_high vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, source Vdsat plus about 30 mV at ss, 1.62 V, 0 C
+xcp_triode2 cp_high vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
 xcp_cap vcp vdd sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; 0.2 pF against kickback
 
 * Replicate the reset device
@@ -178,23 +178,24 @@ xboost_level_sw fb_level boost boost_level_feed vss sky130_fd_pr__nfet_01v8 w=0.
 * Make the pedestal gate
 * Use L=2 units at four times the pedestal density, because an L=8 diode at 30 pA
 * per unit takes about 10 us to settle. The two lengths agree within 11 mV of gate
-* voltage at tt, ss and ff.
-xped_diode01 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode02 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode03 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode04 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode05 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode06 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode07 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode08 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode09 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode10 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode11 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode12 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode13 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode14 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode15 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
-xped_diode16 vped vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+* voltage at tt, ss and ff. The diodes and every pedestal copy sit on vdd_in
+* with the pedestal itself, so that ripple on vdd leaves those currents alone.
+xped_diode01 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode02 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode03 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode04 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode05 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode06 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode07 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode08 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode09 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode10 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode11 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode12 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode13 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode14 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode15 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
+xped_diode16 vped vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 16, 0.14 nA
 xped_sink1 vped fb_level ped_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=13.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the next, 2.2 nA off xlevel
 xped_sink2 ped_sink fb_level vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=13.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
 xped_pre_src ped_pre nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.35 uA pulls vped down while boosting
@@ -204,27 +205,27 @@ xped_pre_sw vped pedestal_boost ped_pre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * Each gate sits one 40 pA diode drop above its raw node. A filter device a twelfth
 * of that diode is then about 4.4 GOhm, and a quarter (fb and ref) about 2.2 GOhm.
 * The gates are precharged while boosting, so they settle from above.
-xgate_nbias_src gate_nbias vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
+xgate_nbias_src gate_nbias vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
 xgate_nbias_diode gate_nbias gate_nbias nbias nbias sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; twelve filter devices
 xgate_nbias_pre gate_nbias_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
 xgate_nbias_pre_sw gate_nbias boost_b gate_nbias_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xgate_nsink_src gate_nsink vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
+xgate_nsink_src gate_nsink vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
 xgate_nsink_diode gate_nsink gate_nsink nsink nsink sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; twelve filter devices
 xgate_nsink_pre gate_nsink_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
 xgate_nsink_pre_sw gate_nsink boost_b gate_nsink_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xgate_cn_src gate_cn vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
+xgate_cn_src gate_cn vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
 xgate_cn_diode gate_cn gate_cn cn_raw cn_raw sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; twelve filter devices
 xgate_cn_pre gate_cn_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
 xgate_cn_pre_sw gate_cn boost_b gate_cn_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xgate_pbias_src gate_pbias vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
+xgate_pbias_src gate_pbias vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
 xgate_pbias_diode gate_pbias gate_pbias pbias pbias sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; twelve filter devices
 xgate_pbias_pre gate_pbias_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
 xgate_pbias_pre_sw gate_pbias boost_b gate_pbias_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xgate_fb_src gate_fb vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
+xgate_fb_src gate_fb vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
 xgate_fb_diode gate_fb gate_fb fb_raw fb_raw sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; four filter devices
 xgate_fb_pre gate_fb_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
 xgate_fb_pre_sw gate_fb boost_b gate_fb_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xgate_ref_src gate_ref vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
+xgate_ref_src gate_ref vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pedestal copy, 40 pA
 xgate_ref_diode gate_ref gate_ref ref_raw ref_raw sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; four filter devices
 xgate_ref_pre gate_ref_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA precharge
 xgate_ref_pre_sw gate_ref boost_b gate_ref_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum

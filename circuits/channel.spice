@@ -4,10 +4,10 @@
 .include shaper.spice
 .include bias.spice
 
-.subckt channel in out tp0 tp1 vdd vss
-xcsa in fb fb pz vdd vss vbp vcp vcn vbn vsf vfb vped csa
+.subckt channel in out tp0 tp1 test_in vdd_in vdd vss
+xcsa in fb fb pz test_in vdd_in vdd vss vbp vcp vcn vbn vsf vfb vped csa
 xshaper pz sum sum out vref vota tp0 tp1 vdd vss shaper
-xbias vdd vss vbp vcp vcn vbn vsf vfb vref vota vped bias
+xbias vdd_in vdd vss vbp vcp vcn vbn vsf vfb vref vota vped bias
 
 * wire loads between cells
 cwire_pz pz vss 10f

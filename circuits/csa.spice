@@ -1,26 +1,29 @@
 * Charge preamplifier core
 
-.subckt csa in amp_out fb pz vdd vss vbp vcp vcn vbn vsf vfb vped
+.subckt csa in amp_out fb pz test_in vdd_in vdd vss vbp vcp vcn vbn vsf vfb vped
 
 * Sense the detector
-* Low-Vt for headroom. 45/0.5 at 3 uA is the series-noise optimum of the
-* budget sweep.
-xm1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=8
+* Low-Vt for headroom. 45/0.5 at 2.4 uA is near the series-noise optimum of
+* the budget sweep. Its source and well are on vdd_in, because in follows
+* that rail and the detector turns any ripple on it into charge.
+xm1 fold in vdd_in vdd_in sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=8
 + ad=6.5 as=7.3 pd=52 ps=59
 
 * Fold the input current
-* The 4 uA sink works deep in strong inversion (Vdsat about 0.4 V), so its gm
+* The 3.3 uA sink works deep in strong inversion (Vdsat about 0.4 V), so its gm
 * and noise stay low against M1.
 xmsink fold vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* short cascode for a fast fold node, 1 uA
+* short cascode for a fast fold node, 0.8 uA
 xmcn h vcn fold vss sky130_fd_pr__nfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* long load source for output resistance, 1 uA
+* long load source for output resistance, 0.8 uA
 xmsrc src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcp h vcp src vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The cascode is wide for a low Vdsat, so that both load devices stay
+* saturated with h at its highest rest level (no leakage, ss, 1.62 V, 0 C).
+xmcp h vcp src vdd sky130_fd_pr__pfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Set the dominant pole at h
 * 100 fF gave 78 degrees at rest but a 17 % overshoot of fb on a full-scale
@@ -28,30 +31,43 @@ xmcp h vcp src vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 xcc h vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * Drive fb
-* The 2 uA follower is low-Vt and wide so that h stays below vdd - 0.3 V at
-* 1.62 V.
-xmsf vdd h amp_out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The 1.6 uA follower is low-Vt and wide, in weak inversion, to keep h low.
+xmsf vdd h amp_out vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5
++ ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmsfb amp_out vsf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Feed back the charge
 * Cf is one 25 fF unit with its top plate on in.
 xcf in fb sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xmf in vfb fb vss csa_reset_stack
+xmf rst vfb fb vss csa_reset_stack
+
+* Hold the Mf drain near pz
+* The low-Vt cascode shares the Mf gate and carries the same weak-inversion
+* current, so rst sits a fixed 0.15 to 0.2 V above fb at every leakage, as pz
+* does. Mf and each Mpz then see nearly equal drain voltages and carry equal
+* currents, and the Mpz count can equal the C1 count.
+xmfc in vfb rst vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Inject the test charge
+* 3.1 fF at tt, so 3000 e takes a 154 mV step on test_in and 30000 e fits
+* within 1.62 V. The capacitor lies in the Cf and C1 array.
+xcinj in test_in sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
 * Cancel the pole-zero
-* Each Mpz stack carries about 0.956 of the Mf current at rest, because its
-* drain sits at pz (0.3 V of Vds) and that of Mf at in (about 1 V). Against the
-* 50 C1 units, 56 Mpz stacks keep the undershoot after a hit within 1 % at
-* every corner, so the count is set by a sweep of it rather than by C1.
-xmpz01 pz vfb fb vss csa_reset_stack_8
-xmpz09 pz vfb fb vss csa_reset_stack_8
-xmpz17 pz vfb fb vss csa_reset_stack_8
-xmpz25 pz vfb fb vss csa_reset_stack_8
-xmpz33 pz vfb fb vss csa_reset_stack_8
-xmpz41 pz vfb fb vss csa_reset_stack_8
-xmpz49 pz vfb fb vss csa_reset_stack_8
+* 50 Mpz stacks against 50 C1 units pass the shaper 50 times the detector
+* current.
+xmpz01 pz vfb fb vss csa_reset_stack_5
+xmpz06 pz vfb fb vss csa_reset_stack_5
+xmpz11 pz vfb fb vss csa_reset_stack_5
+xmpz16 pz vfb fb vss csa_reset_stack_5
+xmpz21 pz vfb fb vss csa_reset_stack_5
+xmpz26 pz vfb fb vss csa_reset_stack_5
+xmpz31 pz vfb fb vss csa_reset_stack_5
+xmpz36 pz vfb fb vss csa_reset_stack_5
+xmpz41 pz vfb fb vss csa_reset_stack_5
+xmpz46 pz vfb fb vss csa_reset_stack_5
 xc1_01 pz fb csa_mim_unit_5
 xc1_06 pz fb csa_mim_unit_5
 xc1_11 pz fb csa_mim_unit_5
@@ -64,8 +80,14 @@ xc1_41 pz fb csa_mim_unit_5
 xc1_46 pz fb csa_mim_unit_5
 
 * Add the pedestal
-* About 30 pA into in keeps Mf biased with no detector leakage.
-xmped in vped vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
+* About 100 pA into in keeps Mf biased with no detector leakage, which holds
+* the rest level of fb within 80 mV from 0 to 1 nA and lets the reset settle
+* within the start-up window. Three units match the pedestal gate's diodes.
+xmped1 in vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=8
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmped2 in vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=8
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmped3 in vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=8
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Kick the loop at power-up
@@ -85,9 +107,9 @@ xmkp2 kick_mid vsf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18
 * its rest level by the kick current instead of by the leakage alone
 xckd kick_gate vss sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 * limit of about 80 nA, so the kick can never outrun the reset for long
-xmklim kick_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18
+xmklim kick_src vbp vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=18
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmkick in kick_gate kick_src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xmkick in kick_gate kick_src vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends csa
@@ -100,16 +122,13 @@ xm1 drain gate mid body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xm2 mid gate source body sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends csa_reset_stack
 
-.subckt csa_reset_stack_8 drain gate source body
+.subckt csa_reset_stack_5 drain gate source body
 x1 drain gate source body csa_reset_stack
 x2 drain gate source body csa_reset_stack
 x3 drain gate source body csa_reset_stack
 x4 drain gate source body csa_reset_stack
 x5 drain gate source body csa_reset_stack
-x6 drain gate source body csa_reset_stack
-x7 drain gate source body csa_reset_stack
-x8 drain gate source body csa_reset_stack
-.ends csa_reset_stack_8
+.ends csa_reset_stack_5
 
 * Pole-zero capacitor units
 .subckt csa_mim_unit_5 top bottom

@@ -180,8 +180,10 @@ def run_csa(run_dir, corner, leakage):
     text = f"""* Preamplifier block
 {block_header(corner)}
 vdd vdd 0 dc {{vdd}}
-xbias vdd 0 vbp vcp vcn vbn vsf vfb vref vota vped bias
-xcsa in fb fb pz vdd 0 vbp vcp vcn vbn vsf vfb vped csa
+vdd_in vdd_in 0 dc {{vdd}}
+vtest test_in 0 dc 0
+xbias vdd_in vdd 0 vbp vcp vcn vbn vsf vfb vref vota vped bias
+xcsa in fb fb pz test_in vdd_in vdd 0 vbp vcp vcn vbn vsf vfb vped csa
 vdet det 0 2.5
 xdet in det detector ileak={leakage}
 cextra in det 1e-18
@@ -280,9 +282,10 @@ def run_shaper(run_dir, corner, bit0, bit1):
     text = f"""* Shaper block
 {block_header(corner)}
 vdd vdd 0 dc {{vdd}}
+vdd_in vdd_in 0 dc {{vdd}}
 vtp0 tp0 0 dc {{vdd*{bit0:g}}}
 vtp1 tp1 0 dc {{vdd*{bit1:g}}}
-xbias vdd 0 vbp vcp vcn vbn vsf vfb vref vota vped bias
+xbias vdd_in vdd 0 vbp vcp vcn vbn vsf vfb vref vota vped bias
 xshaper pz sum sum out vref vota tp0 tp1 vdd 0 shaper
 cload out 0 0.5p
 vpz pz 0 dc 0.85 ac 1

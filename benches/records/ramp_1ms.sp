@@ -6,6 +6,7 @@
 .csparam supply = {vdd}
 
 vdd vdd 0 pwl(0 0 1m {vdd})
+vdd_in vdd_in 0 pwl(0 0 1m {vdd})
 vtp0 tp0_drive 0 pwl(0 0 1m {vdd})
 rtp0 tp0_drive tp0 1k
 vtp1 tp1 0 0
@@ -13,7 +14,8 @@ vtp1 tp1 0 0
 vdet det 0 2.5
 xdet in det detector
 
-xch in out tp0 tp1 vdd 0 channel
+vtest test_in 0 dc 0
+xch in out tp0 tp1 test_in vdd_in vdd 0 channel
 cload out 0 0.5p
 
 .save v(out) v(xch.fb) v(xch.xbias.rsense)
@@ -27,6 +29,7 @@ set ramp_plot = $curplot
 * Find the operating point with static supply and trim
 echo "running the operating point"
 alter vdd dc = $&supply
+alter vdd_in dc = $&supply
 alter vtp0 dc = $&supply
 op
 strcmp op_missing $curplot $ramp_plot

@@ -12,7 +12,8 @@ vtp1 tp1 0 0
 vdet det 0 2.5
 xdet in det detector
 
-xch in out tp0 tp1 vdd 0 channel
+vtest test_in 0 dc 0
+xch in out tp0 tp1 test_in vdd_in vdd 0 channel
 cload out 0 0.5p
 
 .save v(out) v(xch.vfb) v(xch.xbias.hold)
