@@ -54,6 +54,11 @@ def fit(hits):
     return slope, offset, 100.0 * worst / peak[-1]
 
 
+def gain_step(hits, small=3000, large=30000):
+    """Return the zero-intercept gain per electron at large over that at small, less one, in %."""
+    return 100.0 * ((hits[large] / large) / (hits[small] / small) - 1.0)
+
+
 def main(argv):
     if len(argv) > 1:
         path = argv[1]
@@ -73,6 +78,9 @@ def main(argv):
     print(f"linearity_fit: slope {slope * 1e3:.4f} uV/e, offset {offset:.4f} mV")
     print(f"fit_offset_mv = {offset:.5g}")
     print(f"inl_pct = {inl:.5g}")
+    step = gain_step(hits)
+    print(f"gain_vs_charge_signed_pct = {step:.5g}")
+    print(f"gain_vs_charge_pct = {abs(step):.5g}")
     return 0
 
 

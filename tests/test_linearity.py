@@ -96,3 +96,32 @@ def test_garbled_line_fails(tmp_path, bad):
     result = run_fit(write_log(tmp_path / "run.log", peaks, extra=bad + "\n"))
     assert result.returncode != 0
     assert "inl_pct" not in result.stdout
+
+
+def test_gain_step_known_answer(tmp_path):
+    # 30000 e reads 2 % more per electron than 3000 e
+    peaks = [0.008 * q for q in CHARGES]
+    peaks[-1] *= 1.02
+    hits = linearity_fit.read_hits(write_log(tmp_path / "run.log", peaks))
+    assert linearity_fit.gain_step(hits) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_gain_step_sign_follows_order(tmp_path):
+    high = [0.008 * q for q in CHARGES]
+    high[-1] *= 0.99
+    low = [0.008 * q for q in CHARGES]
+    low[CHARGES.index(3000)] *= 0.99
+    step_high = linearity_fit.gain_step(linearity_fit.read_hits(write_log(tmp_path / "high.log", high)))
+    step_low = linearity_fit.gain_step(linearity_fit.read_hits(write_log(tmp_path / "low.log", low)))
+    assert step_high == pytest.approx(-1.0, rel=1e-6)
+    assert step_low == pytest.approx(100 * (1 / 0.99 - 1), rel=1e-6)
+
+
+def test_script_prints_gain_step(tmp_path):
+    peaks = [0.008 * q + 0.3 for q in CHARGES]
+    result = run_fit(write_log(tmp_path / "run.log", peaks))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    expected = 100 * ((0.008 * 30000 + 0.3) / 30000 / ((0.008 * 3000 + 0.3) / 3000) - 1)
+    assert float(figures["gain_vs_charge_signed_pct"]) == pytest.approx(expected, rel=1e-4)
+    assert float(figures["gain_vs_charge_pct"]) == pytest.approx(abs(expected), rel=1e-4)
