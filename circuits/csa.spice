@@ -40,15 +40,7 @@ xmsfb amp_out vsf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
 * Feed back the charge
 * Cf is one 25 fF unit with its top plate on in.
 xcf in fb sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xmf rst vfb fb vss csa_reset_stack
-
-* Hold the Mf drain near pz
-* The low-Vt cascode shares the Mf gate and carries the same weak-inversion
-* current, so rst sits a fixed 0.15 to 0.2 V above fb at every leakage, as pz
-* does. Mf and each Mpz then see nearly equal drain voltages and carry equal
-* currents, and the Mpz count can equal the C1 count.
-xmfc in vfb rst vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmf in vfb fb vss csa_reset_stack
 
 * Inject the test charge
 * 3.1 fF at tt, so 3000 e takes a 154 mV step on test_in and 30000 e fits
@@ -56,8 +48,9 @@ xmfc in vfb rst vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
 xcinj in test_in sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
 * Cancel the pole-zero
-* 50 Mpz stacks against 50 C1 units pass the shaper 50 times the detector
-* current.
+* 50 Mpz stacks against 50 C1 units. A cascode that held the Mf drain at the
+* level of pz was tried and dropped, because its source node follows fb and
+* its few fF, which no Mpz copy carries, added 11 % to a full-scale hit.
 xmpz01 pz vfb fb vss csa_reset_stack_5
 xmpz06 pz vfb fb vss csa_reset_stack_5
 xmpz11 pz vfb fb vss csa_reset_stack_5
