@@ -63,8 +63,11 @@ noise-compare: layout
 
 JOBS ?= 8
 CROSSING_CORNERS := ss_cold,ss_cold_rc_low,ff_hot,ff_hot_rc_high
-CROSSING_BENCHES := pulse startup restart function
+CROSSING_BENCHES := pulse startup restart function noise power
+TYPICAL_CROSSINGS := tt_rc_low,tt_rc_high
 
+# The typical process with low and high passives is a corner of the records
+# configuration only.
 crossings: layout
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
@@ -73,6 +76,11 @@ crossings: layout
 			--at temp=0,70 --at vdd=1.62,1.98 --out build/crossings/$$bench \
 			> build/crossings/$$bench.log 2>&1 || status=1; \
 		cat build/crossings/$$bench.log; \
+		echo "== $$bench at $(TYPICAL_CROSSINGS), temp 0 and 70 C, vdd 1.8 V"; \
+		signoff sim benches/records/records.toml $$bench --corner $(TYPICAL_CROSSINGS) -j $(JOBS) \
+			--at temp=0,70 --out build/crossings/$$bench-typical \
+			> build/crossings/$$bench-typical.log 2>&1 || status=1; \
+		cat build/crossings/$$bench-typical.log; \
 	done; exit $$status
 
 # Detector leakage range at tt and ss_cold, with its table
