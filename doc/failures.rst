@@ -317,3 +317,64 @@ shaper and bias as schematics.
 The low gain of the ``csa`` at ss_cold_rc_low is a design margin of its own.
 Every row holds there, but the load devices sit in triode at rest, and the
 next change to the preamplifier should give ``h`` more room.
+
+Load in triode with no leakage
+------------------------------
+
+With no detector leakage only the 30 pA pedestal set the rest level of
+``fb``, which then sat about 70 mV higher than at 0.5 nA, and ``h`` followed
+it. At ss, 1.62 V, 0 C with low passives ``h`` rested at 1.341 V, which left
+the PMOS cascode ``xmcp`` 0.057 V of Vds against 0.203 V of Vdsat (schematic
+operating point), and the first drawn core's ``linearity`` bench read 1.83 %
+there. Four changes give the load its room. The pedestal is three units of
+the old device (about 100 pA), so ``fb`` rises less when the leakage goes.
+The follower is five times wider and works in weak inversion. The cascode is
+twice as wide, with its bias triodes shortened from 11.4 to 8 um so that the
+source device keeps its share. The re-centred reference lowers every
+Vdsat. At the same corner with 0 nA the operating point now gives ``h`` at
+1.204 V, ``xmcp`` 0.164 V against 0.097 V and ``xmsrc`` 0.251 V against
+0.218 V (schematic, scratch operating-point deck on the committed circuits).
+
+Cascode on the reset device
+---------------------------
+
+Each Mpz unit carried about 0.956 of the Mf current because the Mf drain sits
+at ``in`` and the Mpz drains at ``pz``. A low-Vt cascode (W = 2 um,
+L = 0.5 um) with its gate on ``vfb`` was put between ``in`` and the Mf drain,
+so that the drain (``rst``) sat a fixed 0.15 to 0.2 V above ``fb`` at every
+leakage, as ``pz`` does, with 50 Mpz stacks against 50 C1 units. A scratch
+deck that runs the schematic channel from its operating point with a 3000 e
+hit at 20 us and a 30000 e hit at 60 us (code 1, tt, 0 nA) then gave a gain
+per electron 11.0 % higher at 30000 e than at 3000 e, against 1.5 % with
+the Mf drain on ``in``. The cause is that ``rst`` follows ``fb``, because
+both ends of the stack move with the log of the reset current, and the few
+femtofarads on ``rst`` are charged through Mf but have no copy on the Mpz
+side. A minimum cascode (W = 0.42 um, L = 0.15 um) still gave 9.6 %, and a
+cascode of the same density on every Mpz stack gave 2.7 %, with ``pz`` then
+too close to the cascodes' sources at ff_hot. The cascode was dropped, and
+the Mf drain is on ``in`` again.
+
+Gain against hit size and leakage with 50 Mpz stacks
+----------------------------------------------------
+
+With 50 Mpz stacks and no cascode the same scratch deck gave the gain step
+from 3000 to 30000 e below (schematic, code 1). The specification's rows at
+0.5 nA are not affected, but the project rows ``gain_vs_charge`` and
+``gain_vs_charge_leakage_range`` ask for 1 % at 0, 0.5 and 1 nA.
+
+================ ======= =======
+Corner           0 nA    1 nA
+================ ======= =======
+tt               +1.49 % -0.70 %
+ss_cold          +1.40 % -2.22 %
+ff_hot           +1.49 % -0.71 %
+ss_cold_rc_low   +1.88 % -3.51 %
+ff_hot_rc_high   +1.00 % -1.77 %
+================ ======= =======
+
+The step falls with the leakage, because a faster reset returns more of the
+Mpz deficit within the shaping time, and at ss_cold_rc_low with 1 nA the
+30000 e peak also meets the OTA's output compression. 52 stacks moved tt to
++2.04 and +0.67 %, and 48 stacks to +0.94 and -2.13 %, so no count holds
+both leakages. The count stays at 50 (the C1 count) and the rows stand in
+``signoff/pending`` with the sign-off run's figures.
