@@ -188,3 +188,89 @@ run and the tail after a hit.
        of its corner.
      - Rows ``linearity``, ``recovery``, ``function``, ``gain``,
        ``peaking`` and ``enc``.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The channel with the drawn ``csa``, the schematic shaper and bias and the
+Verilog-A model was reviewed from its netlists, from the sign-off benches at
+conditions that no row covered, and from runs outside CI (supply rejection by
+AC analysis, overload, rate, supply dips and ramps, tails at 0.1 to 3 nA).
+The rows named below are project rows of ``signoff/channel.toml`` beside the
+specification's, and each runs at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - With no leakage ``fb`` and ``h`` rise, and at ss, 1.62 V, 0 C with
+       low passives the PMOS load leaves saturation (``h`` at 1.341 V,
+       ``xmcp`` 0.057 V of Vds against 0.203 V of Vdsat). ``linearity`` read
+       1.83 % there on the first drawn core, and no row ran at 0 nA.
+     - serious
+     - Pedestal of about 100 pA, a follower five times wider, a wider PMOS
+       cascode with its bias re-set, and the lower currents of the
+       re-centred reference (Design failures, section "Load in triode with
+       no leakage").
+     - Rows ``linearity_leakage_range`` and ``gain_leakage_range`` (0 and
+       1 nA).
+   * - 16
+     - The beta multiplier sets every branch as about 1/R squared, so tt with
+       low passives drew 26.7 uW against 22 uW, and the datasheet's power
+       came from the tt run alone.
+     - serious
+     - The reference resistor went from 195 to 226 kOhm, which lowers every
+       branch by about a quarter, and the timers were re-scaled with it.
+     - Row ``power`` at tt and the printed row ``power_corners`` at every
+       corner; ``make crossings`` runs ``power`` at tt with low and high
+       passives.
+   * - 17
+     - 56 Mpz stacks against 50 C1 units pass the shaper part of the reset
+       current, so the gain follows the leakage (+4.3 % from 0 to 1 nA) and
+       the hit size (+3.9 % from 3000 to 30000 e).
+     - moderate
+     - 50 Mpz stacks against 50 C1 units. A cascode that held the Mf drain
+       at the level of ``pz`` made things worse and was dropped (Design
+       failures, sections "Cascode on the reset device" and "Gain against
+       hit size and leakage with 50 Mpz stacks").
+     - Rows ``gain_vs_charge`` (0.5 nA), ``gain_vs_charge_leakage_range``
+       (0 and 1 nA) and ``gain_leakage_range``; ``undershoot_pct`` printed
+       by ``recovery``.
+   * - 18
+     - With no leakage only the 30 pA pedestal moved ``fb`` after the boost,
+       and the channel did not settle within the start-up window.
+     - moderate
+     - Pedestal of about 100 pA and the boost sequence of the bias cell
+       (Design failures).
+     - Rows ``startup_no_leakage`` and ``restart_no_leakage`` at 0 nA over a
+       300 us window.
+   * - 19
+     - No test-charge input, so the trim that the datasheet describes could
+       not be done on a chip.
+     - moderate
+     - Pin ``test_in`` and a 1.1 um MIM injection capacitor on ``in`` in the
+       Cf and C1 array. The trim search in ``benches/trim.spice`` runs
+       through it.
+     - Row ``test_charge``; the trim record (``make trim-record``).
+   * - 20
+     - ``in`` follows the supply of M1, so 1 mV on ``vdd`` at 100 kHz read as
+       0.6 MIP (``out``/``vdd`` of 15.5 at tt).
+     - serious for a pixel matrix
+     - Pin ``vdd_in`` for M1's source and well, the pedestal, the kick and
+       the pedestal's gate reference. The datasheet gives the rule for
+       ``vdd_in``.
+     - Row ``supply_rejection`` (largest ``out``/``vdd`` from 1 kHz to
+       1 MHz); the datasheet's figure of ``out``/``vdd`` and
+       ``out``/``vdd_in``.
+   * - 21
+     - The shaper's phase margin came from voltage injection alone.
+     - minor
+     - Tian's double injection at the break between ``sum`` and ``inn``, as
+       for the preamplifier.
+     - Row ``shaper_phase_margin``.
