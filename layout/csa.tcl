@@ -4,17 +4,37 @@
 set reset_width 1.0
 set reset_length 4.0
 set stack_depth 2
-set pz_count 56
+set pz_count 50
 set c1_count 50
 set reset_columns 3
 set mim_side 3.4
 set mim_columns 5
+set injection_side 1.1
+
+# Core device sizes (total width, length, fingers)
+set input_size {45 0.5 8}
+set follower_size {24 0.5 8}
+set load_cascode_size {4 1 2}
+set reset_cascode_size {2 0.5 1}
+set pedestal_size {0.42 8 1}
+set pedestal_count 3
+set compensation_side 9.85
+set kick_cap_side 4.9
 
 # Array pitches and wiring widths
 set mim_pitch_x 6.46
 set mim_pitch_y 5.0
 set line_width 0.26
 set bus_width 0.8
+
+# Left block spacing
+set block_left 1.2
+set ring_gap 0.5
+set nmos_pmos_gap 0.8
+set well_margin 0.3
+set well_spacing 1.27
+set plate_bottom 1.575
+set plate_spacing 1.3
 
 # Grid and paint helpers
 proc on_grid {value} {
@@ -120,10 +140,13 @@ proc place_device {name cell x y} {
     set ::devices($name) [dict merge $::geometry($cell) [dict create x $x y $y]]
 }
 
+proc strip_shift {device index} {
+    return [expr {($index - [dict get $device nf] / 2.0) * ([dict get $device l] + 0.29)}]
+}
+
 proc strip_x {name index} {
     set device $::devices($name)
-    set pitch [expr {[dict get $device l] + 0.29}]
-    return [expr {[dict get $device x] + ($index - [dict get $device nf] / 2.0) * $pitch}]
+    return [expr {[dict get $device x] + [strip_shift $device $index]}]
 }
 
 proc gate_x {name index} {
@@ -163,6 +186,38 @@ proc strip_via {name index {dy 0}} {
     via 1 [strip_x $name $index] [expr {[dict get $::devices($name) y] + $dy}]
 }
 
+# Draw a device given its total width
+proc make_sized {cell kind size {options {}}} {
+    lassign $size width length fingers
+    set finger [expr {$width / double($fingers)}]
+    if {abs($finger / 0.005 - round($finger / 0.005)) > 1e-6} {
+        error "$cell: finger width $finger is off the 5 nm grid"
+    }
+    make_device $cell $kind [on_grid $finger] $length $fingers $options
+}
+
+# Ring height of a drawn device cell
+proc ring_height {cell} {
+    lassign [dict get $::geometry($cell) ring] left bottom right top
+    return [expr {$top - $bottom}]
+}
+
+# Place a device by the left edge of its ring, at a given centre height
+proc place_beside {name cell left y} {
+    lassign [dict get $::geometry($cell) ring] ring_left
+    place_device $name $cell [expr {$left - $ring_left}] $y
+}
+
+# Place a device by the lower left corner of its ring
+proc place_corner {name cell left bottom} {
+    lassign [dict get $::geometry($cell) ring] ring_left ring_bottom
+    place_device $name $cell [expr {$left - $ring_left}] [expr {$bottom - $ring_bottom}]
+}
+
+proc device_y {name} {
+    return [dict get $::devices($name) y]
+}
+
 if {[catch {
 
 # Check the array shapes
@@ -171,7 +226,7 @@ if {$reset_count % $reset_columns != 0 || ($reset_count / $reset_columns) % 2 ==
     error "$reset_count reset units do not fill $reset_columns columns with an odd row count"
 }
 set reset_rows [expr {$reset_count / $reset_columns + 2}]
-if {$c1_count % $mim_columns != 0 || ($c1_count / $mim_columns) % 2 != 0 || $mim_columns % 2 == 0} {
+if {$c1_count % $mim_columns != 0 || ($c1_count / $mim_columns) % 2 != 0 || $mim_columns % 2 == 0 || $mim_columns < 3} {
     error "$c1_count units do not fill $mim_columns columns around a centre row"
 }
 set mim_rows [expr {$c1_count / $mim_columns + 1}]
@@ -180,18 +235,26 @@ set mim_rows [expr {$c1_count / $mim_columns + 1}]
 make_device reset_unit nfet_01v8 $reset_width $reset_length $stack_depth
 make_device reset_dummy nfet_01v8 $reset_width $reset_length $stack_depth {viagt 100}
 make_mim mim_unit $mim_side
-make_mim mim_cc 9.85
-make_mim mim_kick 4.9
-make_device m1 pfet_01v8_lvt 5.625 0.5 8 {viagl 100 viagr 100}
+
+# The generator's check procedure raises a side below 2 um to 2 um. The draw
+# procedure alone is called here, so the injection capacitor keeps its 1.1 um,
+# which DRC allows down to 1.0 um.
+make_mim mim_injection $injection_side
+make_mim mim_cc $compensation_side
+make_mim mim_kick $kick_cap_side
+
+# Draw the core devices
+make_sized m1 pfet_01v8_lvt $input_size {viagl 100 viagr 100}
+make_sized mped pfet_01v8 $pedestal_size {viagl 100}
+make_sized mfc nfet_01v8_lvt $reset_cascode_size
+make_sized msf nfet_01v8_lvt $follower_size
+make_sized mcp pfet_01v8 $load_cascode_size
 make_device msink nfet_01v8 1 8 1 {viagl 100}
 make_device mcn nfet_01v8 2 1 1
-make_device msf nfet_01v8_lvt 4 0.5 1
-make_device msfb nfet_01v8 2 4 1 {viagr 100}
+make_device msfb nfet_01v8 2 4 1 {viagl 100}
 make_device mkp1 nfet_01v8 0.42 18 1
 make_device mkp2 nfet_01v8 0.42 18 1 {viagr 100}
-make_device msrc pfet_01v8 2 4 1 {viagr 100}
-make_device mcp pfet_01v8 2 1 1
-make_device mped pfet_01v8 0.42 8 1 {viagl 100}
+make_device msrc pfet_01v8 2 4 1 {viagl 100}
 make_device mkd pfet_01v8_lvt 0.42 1 1
 make_device mkick pfet_01v8 0.42 1 1
 make_device mklim pfet_01v8 0.42 18 1 {viagl 100}
@@ -199,7 +262,59 @@ make_device mkdl pfet_01v8 0.42 18 1
 
 load csa -silent
 
-# Set the floorplan
+# Place the compensation and kick capacitors
+# Both bottom plates are vss. The generator puts the plate centre 0.73 um
+# left of the cell origin and the bottom-plate contact on the right.
+set cc_half [expr {$compensation_side / 2.0}]
+set cc_x [expr {0.645 + 0.2 + $cc_half}]
+set cc_y [expr {$plate_bottom + 0.2 + $cc_half}]
+place mim_cc [expr {$cc_x + 0.73}] $cc_y
+set cc_plate_top [expr {$cc_y + $cc_half + 0.2}]
+set cc_right [expr {$cc_x + $cc_half + 1.66}]
+
+set kick_half [expr {$kick_cap_side / 2.0}]
+set lower_left [expr {$cc_right + $plate_spacing}]
+set ckd_x [expr {$lower_left + 0.2 + $kick_half}]
+set ckd_y [expr {$plate_bottom + 0.2 + $kick_half}]
+place mim_kick [expr {$ckd_x + 0.73}] $ckd_y
+set ckd_plate_top [expr {$ckd_y + $kick_half + 0.2}]
+
+# Place the NMOS rows
+place_corner msfb msfb $lower_left [expr {$ckd_plate_top + $ring_gap}]
+place_corner mkp2 mkp2 $block_left [expr {[ring_side msfb top] + $ring_gap}]
+place_corner mkp1 mkp1 $block_left [expr {[ring_side mkp2 top] + $ring_gap}]
+
+set core_height [expr {max([ring_height msink], [ring_height mcn], [ring_height msf])}]
+set core_y [expr {[ring_side mkp1 top] + $ring_gap + $core_height / 2.0}]
+place_beside msink msink $block_left $core_y
+place_beside mcn mcn [expr {[ring_side msink right] + $ring_gap}] $core_y
+place_beside msf msf [expr {[ring_side mcn right] + $ring_gap}] $core_y
+
+# Place the vdd well
+# The first h strip of the load cascode sits over the NMOS cascode drain,
+# so h runs straight up.
+set load_height [expr {max([ring_height msrc], [ring_height mkd], [ring_height mcp])}]
+set load_y [expr {$core_y + $core_height / 2.0 + $nmos_pmos_gap + $load_height / 2.0}]
+set h_x [strip_x mcn 1]
+set fold_x [expr {([strip_x msink 1] + [strip_x mcn 0]) / 2.0}]
+place_beside msrc msrc $block_left $load_y
+place_beside mkd mkd [expr {[ring_side msrc right] + $ring_gap}] $load_y
+place_device mcp mcp [expr {$h_x - [strip_shift $geometry(mcp) 1]}] $load_y
+if {[ring_side mcp left] < [ring_side mkd right] + $ring_gap} {
+    error "the load cascode overlaps the kick detector"
+}
+place_corner mkdl mkdl $block_left [expr {$load_y + $load_height / 2.0 + $ring_gap}]
+set vdd_well_top [expr {[ring_side mkdl top] + $well_margin}]
+
+# Find the lowest centre line that clears the vdd well
+# The M1 gate is taken from its bottom pads, level with the cascode drain
+# beside the reset array, so the vdd_in well hangs from the array centre.
+set in_level_offset 0.6
+set m1_pad_offset [expr {[dict get $geometry(m1) w] / 2.0 + [dict get $geometry(m1) gate_gap]}]
+lassign [dict get $geometry(m1) ring] - m1_ring_bottom
+set lowest_mid [expr {$vdd_well_top + $well_spacing + $well_margin - $in_level_offset - $m1_pad_offset - $m1_ring_bottom}]
+
+# Set the array floorplan
 lassign [dict get $geometry(reset_unit) ring] ring_left ring_bottom ring_right ring_top
 set unit_pitch_x [expr {$ring_right - $ring_left}]
 set unit_pitch_y [expr {$ring_top - $ring_bottom}]
@@ -220,22 +335,55 @@ set bus_pitch 2.3
 set pz_bus_low 1.7
 set fb_bus_low [expr {$pz_bus_low + $bus_pitch}]
 set plate_clearance 1.2
-set mid [expr {max($fb_bus_low + $bus_width / 2.0 + $plate_clearance + $array_half, 31.5)}]
+set mid [expr {max($fb_bus_low + $bus_width / 2.0 + $plate_clearance + $array_half, $lowest_mid)}]
 set fb_bus_high [expr {$mid + $array_half + $plate_clearance + $bus_width / 2.0}]
 set pz_bus_high [expr {$fb_bus_high + $bus_pitch}]
+set in_level [expr {$mid + $in_level_offset}]
 
-set reset_left 25.0
+# Place the input devices
+set m1_y [expr {$in_level + $m1_pad_offset}]
+set input_bottom [expr {$m1_y + $m1_ring_bottom}]
+set pedestal_pitch [expr {[ring_height mped] + $ring_gap}]
+for {set index 1} {$index <= $pedestal_count} {incr index} {
+    place_corner mped$index mped $block_left [expr {$input_bottom + ($index - 1) * $pedestal_pitch}]
+}
+set input_left [expr {[ring_side mped1 right] + $ring_gap}]
+place_beside m1 m1 $input_left $m1_y
+
+# Lift the kick device so that its gate pads clear the in line
+place_corner mkick mkick [expr {[ring_side m1 right] + $ring_gap}] [expr {$input_bottom + 0.6}]
+set input_top [expr {max([ring_side m1 top], [ring_side mped$pedestal_count top], [ring_side mkick top])}]
+place_corner mklim mklim $block_left [expr {$input_top + $ring_gap}]
+set vdd_in_top [expr {[ring_side mklim top] + 0.6}]
+
+# Paint the two n-wells
+set pmos_right [expr {max([ring_side mcp right], [ring_side mkdl right])}]
+rect nwell [expr {$block_left - $well_margin}] [expr {$load_y - $load_height / 2.0 - $well_margin}] [expr {$pmos_right + $well_margin}] $vdd_well_top
+set input_right [expr {max([ring_side mkick right], [ring_side mklim right])}]
+rect nwell [expr {$block_left - $well_margin}] [expr {$input_bottom - $well_margin}] [expr {$input_right + $well_margin}] [expr {[ring_side mklim top] + $well_margin}]
+set vdd_line [expr {$vdd_well_top + 0.5}]
+
+# Set the right-hand columns
+set block_right [expr {max($input_right, [ring_side msf right], [ring_side mkp1 right], [ring_side msfb right])}]
+set kick_x [expr {$block_right + 0.55}]
+set supply_x [expr {$kick_x + 0.9}]
+set cascode_reach [expr {max([dict get $geometry(mfc) w] / 2.0 - 0.3, 0.45)}]
+place_beside mfc mfc [expr {$supply_x + 0.85}] [expr {$in_level - $cascode_reach}]
+set reset_left [expr {[ring_side mfc right] + 1.5}]
+
 set reset_bottom [expr {$mid - $reset_rows * $unit_pitch_y / 2.0}]
 set reset_right [expr {$reset_left + $reset_columns * $unit_pitch_x}]
 set mim_left [expr {$reset_right + 2.6}]
 set mim_right [expr {$mim_left + ($mim_columns - 1) * $mim_pitch_x + 2 * 2.63}]
 set left_strap [expr {$reset_right + 0.8}]
 set right_strap [expr {$mim_right + 1.6}]
-set cell_right [expr {$right_strap + 0.6}]
+set test_pad_x [expr {$right_strap + 1.3}]
+set cell_right [expr {$test_pad_x + 0.6}]
 set reset_centre_row [expr {($reset_rows - 1) / 2}]
 set reset_centre_column [expr {($reset_columns - 1) / 2}]
 set mim_centre_row [expr {($mim_rows - 1) / 2}]
 set mim_centre_column [expr {($mim_columns - 1) / 2}]
+set injection_column [expr {$mim_centre_column + 1}]
 
 proc unit_x {column} {
     global reset_left unit_pitch_x
@@ -293,7 +441,7 @@ for {set column 0} {$column < $reset_columns} {incr column} {
     set drain [expr {[unit_x $column] - $strip_offset}]
     set source [expr {[unit_x $column] + $strip_offset}]
     if {$column == $reset_centre_column} {
-        # Step the pz line aside over the Mf drain, which is in
+        # Step the pz line aside over the Mf drain, which is rst
         set aside [expr {$drain + 0.9}]
         vwire m2 $drain $pz_bus_low [expr {$mid - 1.0}]
         hwire m2 [expr {$mid - 1.0}] $drain $aside
@@ -314,24 +462,45 @@ for {set column 0} {$column < $reset_columns} {incr column} {
     }
 }
 
-# Take the Mf drain out to in between the columns
-# in crosses the array on a thin metal4 line over the ring above the Mf row,
-# where it meets the pz and fb lines only at right angles.
+# Take the Mf drain out to its cascode
+# rst leaves between the columns and crosses the first column on a thin
+# metal4 line over the ring below the Mf row.
 set mf_drain [expr {[unit_x $reset_centre_column] - $strip_offset}]
 set mf_stack [expr {[unit_x $reset_centre_column] - $unit_pitch_x / 2.0}]
 set in_track [expr {$mid + $unit_pitch_y / 2.0}]
+set rst_track [expr {$mid - $unit_pitch_y / 2.0}]
 hwire m1 $mid $mf_stack $mf_drain
 via 1 $mf_stack $mid
 via 2 $mf_stack $mid
-vwire m3 $mf_stack $mid $in_track 0.3
-via 3 $mf_stack $in_track
+vwire m3 $mf_stack $rst_track $mid 0.3
+via 3 $mf_stack $rst_track
+
+# Wire the reset cascode
+# Its guard ring reaches the array ring on local interconnect under the vfb
+# spine.
+set rst_stack_y [expr {$in_level - 2 * $cascode_reach}]
+set cascode_source [strip_x mfc 1]
+set cascode_drain [strip_x mfc 0]
+hwire m4 $rst_track $cascode_source $mf_stack 0.3
+vwire m4 $cascode_source $rst_track $rst_stack_y 0.6
+stack $cascode_source $rst_stack_y 1 4
+stack $cascode_drain $in_level 1 4
+vwire m4 $cascode_drain $in_level $in_track 0.6
+via 1 [dict get $devices(mfc) x] [pad_y mfc top]
+hwire m2 [pad_y mfc top] [dict get $devices(mfc) x] $vfb_spine
+set cascode_y [device_y mfc]
+rect li [expr {[ring_side mfc right] - 0.1}] [expr {$cascode_y - 0.15}] [expr {$reset_left + 0.1}] [expr {$cascode_y + 0.15}]
 
 # Place the capacitor array
-# The centre row holds Cf between four dummies tied to vss, which lie under
-# the in route as it leaves Cf on metal5.
+# The centre row holds Cf, the injection capacitor on its right and dummies
+# tied to vss, which lie under in and test_in as they leave on metal5.
 for {set row 0} {$row < $mim_rows} {incr row} {
     for {set column 0} {$column < $mim_columns} {incr column} {
-        place mim_unit [site_x $column] [site_y $row]
+        if {$row == $mim_centre_row && $column == $injection_column} {
+            place mim_injection [site_x $column] [site_y $row]
+        } else {
+            place mim_unit [site_x $column] [site_y $row]
+        }
     }
 }
 
@@ -363,7 +532,7 @@ for {set column 0} {$column < $mim_columns} {incr column} {
 
 # Tie the centre-row dummies to vss
 for {set column 0} {$column < $mim_columns} {incr column} {
-    if {$column == $mim_centre_column} { continue }
+    if {$column == $mim_centre_column || $column == $injection_column} { continue }
     set x [site_x $column]
     rect m4 [expr {$x + $mim_top_right - 0.1}] [expr {$mid - 0.5}] [expr {$x + $mim_strip_x}] [expr {$mid + 0.5}]
     if {$column < $mim_centre_column} {
@@ -387,217 +556,244 @@ foreach y [list $pz_bus_low $fb_bus_low $fb_bus_high $pz_bus_high] {
     hwire m3 $y $bus_left $bus_right $bus_width
 }
 
-# Place the input stage, folded cascode, follower and kick
-# These positions were laid out for mid = 31.5 and move with it.
-set shift [expr {$mid - 31.5}]
-proc ly {y} { return [expr {$y + $::shift}] }
+# Route in across the reset array on metal4, then over the dummies on metal5
+# to Cf and the injection capacitor
+set in_rise [expr {($reset_right + $mim_left) / 2.0 + 0.5}]
+hwire m4 $in_track $cascode_drain $in_rise 0.3
+via 4 $in_rise $in_track
+vwire m5 $in_rise $in_track $mid 1.6
+set cf_x [expr {[site_x $mim_centre_column] - 0.73}]
+set injection_x [expr {[site_x $injection_column] - 0.73}]
+via 4 $cf_x $mid
 
-place_device m1 m1 5.0 [ly 28.365]
-place_device mcp mcp 14.5 [ly 26.6]
-place_device msrc msrc 18.93 [ly 26.6]
-place_device mped mped 6.0 [ly 33.55]
-place_device mkd mkd 12.38 [ly 33.55]
-place_device mkick mkick 15.31 [ly 33.55]
-place_device mklim mklim 11.0 [ly 36.1]
-place_device mkdl mkdl 11.0 [ly 38.63]
-place_device msink msink 6.0 [ly 21.05]
-place_device mcn mcn 12.4 [ly 21.05]
-place_device msf msf 15.1 [ly 21.05]
-place_device msfb msfb 19.3 [ly 21.05]
-place_device mkp1 mkp1 11.0 [ly 16.82]
-place_device mkp2 mkp2 11.0 [ly 14.38]
-place mim_cc 6.5 [ly 6.7]
-place mim_kick 17.0 [ly 9.0]
-rect nwell 1.0 [ly 24.45] 21.92 [ly 39.94]
+# Reach the injection top plate beside it
+# A via4 over the small plate would cover its whole top contact, and the
+# flattened GDS then reads back with the plate open, so the via stands off
+# the plate and a metal4 tab joins them.
+set in_tap [expr {$injection_x - 1.75}]
+via 4 $in_tap $mid
+hwire m5 $mid $in_rise $in_tap 1.6
+hwire m4 $mid $in_tap $injection_x 0.6
+
+# Take test_in from the injection bottom plate over the last dummy
+set injection_strip [expr {$injection_x + $injection_side / 2.0 + 1.4}]
+set test_rise [expr {$injection_strip + 1.2}]
+if {$test_rise - $in_tap < 3.2} {
+    error "the metal5 pads of in and test_in are too close"
+}
+hwire m4 $mid $injection_strip $test_rise 0.5
+via 4 $test_rise $mid
+hwire m5 $mid $test_rise $test_pad_x 1.6
+via 4 $test_pad_x $mid
+via 3 $test_pad_x $mid
 
 # Draw the supply spines and rails
+set left_spine 0.6
 hwire m2 $vss_rail_y 0.3 $cell_right 0.8
-vwire m3 0.6 $vss_rail_y [ly 21.05] 0.6
-vwire m3 23.25 $vss_rail_y [ly 21.05] 0.5
-via 2 0.6 $vss_rail_y
-via 2 23.25 $vss_rail_y
-vwire m3 0.6 [ly 26.6] [ly 40.6] 0.6
-vwire m3 22.25 [ly 22.4] [ly 40.6] 0.5
-hwire m2 [ly 40.6] 0.6 22.25 0.6
-via 2 0.6 [ly 40.6]
-via 2 22.25 [ly 40.6]
+vwire m3 $left_spine $vss_rail_y $core_y 0.6
+vwire m3 $supply_x $vss_rail_y [device_y mkp2] 0.5
+via 2 $left_spine $vss_rail_y
+via 2 $supply_x $vss_rail_y
+vwire m3 $left_spine $load_y $vdd_line 0.6
+vwire m3 $supply_x [expr {$core_y + 0.9}] $vdd_line 0.5
+hwire m2 $vdd_line $left_spine $supply_x 0.6
+via 2 $left_spine $vdd_line
+via 2 $supply_x $vdd_line
+vwire m3 $left_spine [device_y mped1] $vdd_in_top 0.6
+vwire m3 $supply_x [expr {$m1_y - 0.8}] $vdd_in_top 0.5
+hwire m2 $vdd_in_top $left_spine $supply_x 0.6
+via 2 $left_spine $vdd_in_top
+via 2 $supply_x $vdd_in_top
 
-# Wire M1: gate on top, fold on the odd strips, vdd on the even ones
-set m1_stack 8.1
-hwire m1 [pad_y m1 top] [expr {[gate_x m1 0] - 0.23}] 8.3 0.23
-stack $m1_stack [pad_y m1 top] 1 4
-foreach index {1 3 5 7} { strip_via m1 $index 1.835 }
-hwire m2 [ly 30.2] [strip_x m1 1] 10.9 0.36
-via 2 10.9 [ly 30.2]
-foreach index {0 2 4 6 8} { strip_via m1 $index -1.765 }
-hwire m2 [ly 26.6] 0.6 [strip_x m1 8] 0.36
-via 2 0.6 [ly 26.6]
+# Tie the capacitor bottom plates to the rail
+rect m3 2.0 0.2 4.0 [expr {$plate_bottom + 0.2}]
+via 2 2.5 $vss_rail_y
+via 2 3.5 $vss_rail_y
+rect m3 [expr {$ckd_x - 0.5}] 0.2 [expr {$ckd_x + 0.5}] [expr {$plate_bottom + 0.2}]
+via 2 $ckd_x $vss_rail_y
+
+# Wire M1: gate below, fold on the odd strips, vdd_in on the even ones
+set input_fingers [dict get $geometry(m1) nf]
+gate_bar m1 bottom
+for {set index 1} {$index < $input_fingers} {incr index 2} {
+    strip_via m1 $index 1.835
+}
+hwire m2 [expr {$m1_y + 1.835}] $fold_x [strip_x m1 [expr {$input_fingers - 1}]] 0.36
+via 2 $fold_x [expr {$m1_y + 1.835}]
+for {set index 0} {$index <= $input_fingers} {incr index 2} {
+    strip_via m1 $index -0.8
+}
+hwire m2 [expr {$m1_y - 0.8}] [strip_x m1 0] $supply_x 0.36
+via 2 $supply_x [expr {$m1_y - 0.8}]
 ring_jog m1 0 left
-ring_jog m1 8 right
+ring_jog m1 $input_fingers right
 
-# Join in from the pedestal and kick drains
-strip_via mped 1
-vwire m2 [strip_x mped 1] [ly 33.55] $mid
+# Join in from M1, the pedestal, the kick and the cascode drain
+set pedestal_drain [strip_x mped1 1]
+for {set index 1} {$index <= $pedestal_count} {incr index} {
+    strip_via mped$index 1
+}
+vwire m2 $pedestal_drain $in_level [device_y mped$pedestal_count]
+hwire m2 $in_level $pedestal_drain $cascode_drain
+via 1 [gate_x m1 0] $in_level
+via 1 [gate_x m1 [expr {$input_fingers - 1}]] $in_level
 strip_via mkick 0
-vwire m2 [strip_x mkick 0] [ly 33.55] $mid
-hwire m2 $mid $m1_stack [strip_x mkick 0]
+vwire m2 [strip_x mkick 0] $in_level [device_y mkick]
 
-# Wire the pedestal source and gate
-ring_jog mped 0 left
-strip_via mped 0
-hwire m2 [ly 33.55] 0.6 [strip_x mped 0]
-via 2 0.6 [ly 33.55]
-via 1 6.0 [pad_y mped top]
-
-# Wire the kick detector
-strip_via mkd 0
-vwire m2 [strip_x mkd 0] [ly 33.55] [ly 34.9]
-hwire m2 [ly 34.9] [strip_x mkd 0] 22.25
-via 2 22.25 [ly 34.9]
-via 1 12.38 [pad_y mkd bottom]
-hwire m2 [pad_y mkd bottom] 10.9 12.38
-via 2 10.9 [pad_y mkd bottom]
-vwire m3 10.9 [ly 21.05] [pad_y mkd bottom] 0.38
-strip_via mkd 1
-via 2 [strip_x mkd 1] [ly 33.55]
-vwire m3 [strip_x mkd 1] [ly 33.55] [ly 38.63] 0.38
-via 2 [strip_x mkd 1] [ly 38.63]
-hwire m2 [ly 38.63] [strip_x mkdl 0] [strip_x mkd 1]
-strip_via mkdl 0
+# Wire the pedestal sources and gates
+set vped_x [dict get $devices(mped1) x]
+for {set index 1} {$index <= $pedestal_count} {incr index} {
+    ring_jog mped$index 0 left
+    strip_via mped$index 0
+    hwire m2 [device_y mped$index] $left_spine [strip_x mped$index 0]
+    via 2 $left_spine [device_y mped$index]
+    via 1 $vped_x [pad_y mped$index top]
+}
+vwire m2 $vped_x [pad_y mped1 top] [pad_y mped$pedestal_count top]
 
 # Wire the kick device and its limit
+via 1 [dict get $devices(mkick) x] [pad_y mkick top]
+hwire m2 [pad_y mkick top] [dict get $devices(mkick) x] $kick_x
+via 2 $kick_x [pad_y mkick top]
+set kick_src_x [strip_x mkick 1]
 strip_via mkick 1
-hwire m2 [ly 33.55] [strip_x mkick 1] 17.5
-via 2 17.5 [ly 33.55]
-vwire m3 17.5 [ly 33.55] [ly 36.1] 0.38
-via 2 17.5 [ly 36.1]
-hwire m2 [ly 36.1] 17.5 [strip_x mklim 1]
+via 2 $kick_src_x [device_y mkick]
+vwire m3 $kick_src_x [device_y mkick] [device_y mklim] 0.3
+via 2 $kick_src_x [device_y mklim]
+hwire m2 [device_y mklim] [strip_x mklim 1] $kick_src_x
 strip_via mklim 1
-via 1 15.31 [pad_y mkick bottom]
-hwire m2 [pad_y mkick bottom] 15.31 21.1
-via 2 21.1 [pad_y mkick bottom]
 ring_jog mklim 0 left
 strip_via mklim 0
-hwire m2 [ly 36.1] 0.6 [strip_x mklim 0]
-via 2 0.6 [ly 36.1]
-strip_via mkdl 1
-hwire m2 [ly 38.63] [strip_x mkdl 1] 21.1
-via 2 21.1 [ly 38.63]
+hwire m2 [device_y mklim] $left_spine [strip_x mklim 0]
+via 2 $left_spine [device_y mklim]
 
 # Wire vbp to the load source, kick delay and limit
-via 1 18.93 [pad_y msrc top]
-via 2 18.93 [pad_y msrc top]
-vwire m3 18.93 [pad_y msrc top] [pad_y mkdl bottom] 0.38
-foreach name {mklim mkdl} {
-    via 1 11.0 [pad_y $name bottom]
-    hwire m2 [pad_y $name bottom] 11.0 18.93
-    via 2 18.93 [pad_y $name bottom]
+set vbp_x [dict get $devices(msrc) x]
+foreach {name side} {msrc top mkdl bottom mklim bottom} {
+    via 1 $vbp_x [pad_y $name $side]
+    via 2 $vbp_x [pad_y $name $side]
 }
+vwire m3 $vbp_x [pad_y msrc top] [pad_y mklim bottom] 0.3
 
-# Wire the PMOS cascode and load source
-strip_via mcp 0
-hwire m2 [ly 26.6] 13.45 [strip_x mcp 0] 0.38
-via 2 13.45 [ly 26.6]
-strip_via mcp 1
+# Wire the load source, the PMOS cascode and the kick detector
+ring_jog msrc 0 left
 strip_via msrc 0
-hwire m2 [ly 26.6] [strip_x mcp 1] [strip_x msrc 0]
-ring_jog msrc 1 right
-strip_via msrc 1
-hwire m2 [ly 26.6] [strip_x msrc 1] 22.25
-via 2 22.25 [ly 26.6]
-via 1 14.5 [pad_y mcp bottom]
+strip_via mkd 0
+hwire m2 $load_y $left_spine [strip_x mkd 0]
+via 2 $left_spine $load_y
+set load_fingers [dict get $geometry(mcp) nf]
+strip_via msrc 1 0.6
+for {set index 0} {$index <= $load_fingers} {incr index} {
+    strip_via mcp $index [expr {$index % 2 ? -0.6 : 0.6}]
+}
+hwire m2 [expr {$load_y + 0.6}] [strip_x msrc 1] [strip_x mcp $load_fingers]
+hwire m2 [expr {$load_y - 0.6}] $h_x [strip_x mcp [expr {$load_fingers - 1}]]
+stack $h_x [expr {$load_y - 0.6}] 1 3
+gate_bar mcp bottom
+via 1 [gate_x mcp 0] [pad_y mcp bottom]
+via 1 [dict get $devices(mkd) x] [pad_y mkd bottom]
+hwire m2 [pad_y mkd bottom] [dict get $devices(mkd) x] $fold_x
+via 2 $fold_x [pad_y mkd bottom]
+
+# Wire the kick delay
+set detect_x [strip_x mkd 1]
+stack $detect_x $load_y 1 3
+vwire m3 $detect_x $load_y [device_y mkdl] 0.3
+via 2 $detect_x [device_y mkdl]
+hwire m2 [device_y mkdl] [strip_x mkdl 0] $detect_x
+strip_via mkdl 0
+strip_via mkdl 1
+hwire m2 [device_y mkdl] [strip_x mkdl 1] $kick_x
+via 2 $kick_x [device_y mkdl]
 
 # Wire the sink and the NMOS cascode
 ring_jog msink 0 left
 strip_via msink 0
-hwire m2 [ly 21.05] 0.6 [strip_x msink 0]
-via 2 0.6 [ly 21.05]
+hwire m2 $core_y $left_spine [strip_x msink 0]
+via 2 $left_spine $core_y
 strip_via msink 1
 strip_via mcn 0
-hwire m2 [ly 21.05] [strip_x msink 1] [strip_x mcn 0]
-via 2 10.9 [ly 21.05]
-strip_via mcn 1
-hwire m2 [ly 21.05] [strip_x mcn 1] 13.45 0.38
-via 2 13.45 [ly 21.05]
-vwire m3 13.45 [ly 13.2] [ly 26.6] 0.38
-via 1 6.0 [pad_y msink bottom]
-via 1 12.4 [pad_y mcn bottom]
+hwire m2 $core_y [strip_x msink 1] [strip_x mcn 0]
+via 2 $fold_x $core_y
+vwire m3 $fold_x $core_y [expr {$m1_y + 1.835}] 0.3
+stack $h_x [expr {$core_y + 0.6}] 1 3
+via 1 [dict get $devices(msink) x] [pad_y msink bottom]
+via 1 [dict get $devices(mcn) x] [pad_y mcn bottom]
 
-# Wire the follower and its bias
-via 1 [dict get $devices(msf) x] [pad_y msf top]
-hwire m2 [pad_y msf top] 13.45 [dict get $devices(msf) x]
-via 2 13.45 [pad_y msf top]
-strip_via msf 0 1.35
-hwire m2 [ly 22.4] [strip_x msf 0] 22.25
-via 2 22.25 [ly 22.4]
-strip_via msf 1 -0.75
-strip_via msfb 0 -0.75
-hwire m2 [ly 20.3] [strip_x msf 1] [strip_x msfb 0]
-ring_jog msfb 1 right
-strip_via msfb 1
-hwire m2 [ly 21.05] [strip_x msfb 1] 23.25
-via 2 23.25 [ly 21.05]
+# Wire the follower
+set follower_fingers [dict get $geometry(msf) nf]
+gate_bar msf top
+via 1 [gate_x msf 0] [pad_y msf top]
+hwire m2 [pad_y msf top] $h_x [gate_x msf 0]
+via 2 $h_x [pad_y msf top]
+for {set index 1} {$index < $follower_fingers} {incr index 2} {
+    strip_via msf $index 0.9
+}
+hwire m2 [expr {$core_y + 0.9}] [strip_x msf 1] $supply_x 0.36
+via 2 $supply_x [expr {$core_y + 0.9}]
+for {set index 0} {$index <= $follower_fingers} {incr index 2} {
+    strip_via msf $index -0.9
+}
+hwire m2 [expr {$core_y - 0.9}] [strip_x msf 0] [strip_x msf $follower_fingers] 0.36
+
+# Wire the follower bias
+set amp_out_x [strip_x msfb 1]
+stack $amp_out_x [device_y msfb] 1 3
+vwire m3 $amp_out_x [device_y msfb] [expr {$core_y - 0.9}] 0.3
+via 2 $amp_out_x [expr {$core_y - 0.9}]
+ring_jog msfb 0 left
+stack [strip_x msfb 0] [device_y msfb] 1 3
+rect m3 [expr {$cc_right - 0.3}] [expr {[device_y msfb] - 0.3}] [strip_x msfb 0] [expr {[device_y msfb] + 0.3}]
 set vsf_x [dict get $devices(msfb) x]
-via 1 $vsf_x [pad_y msfb bottom]
-via 2 $vsf_x [pad_y msfb bottom]
-vwire m3 $vsf_x [pad_y mkp2 top] [pad_y msfb bottom] 0.38
+foreach {name side} {msfb top mkp2 top mkp1 bottom} {
+    via 1 $vsf_x [pad_y $name $side]
+    via 2 $vsf_x [pad_y $name $side]
+}
+vwire m3 $vsf_x [pad_y msfb top] [pad_y mkp1 bottom] 0.3
 
 # Wire the kick pull-down pair
-foreach name {mkp1 mkp2} {
-    via 1 11.0 [pad_y $name top]
-    hwire m2 [pad_y $name top] 11.0 $vsf_x
-    via 2 $vsf_x [pad_y $name top]
-    strip_via $name 0
-}
-vwire m2 [strip_x mkp1 0] [ly 14.38] [ly 16.82]
+strip_via mkp1 0
+strip_via mkp2 0
+vwire m2 [strip_x mkp1 0] [device_y mkp2] [device_y mkp1]
 strip_via mkp1 1
-hwire m2 [ly 16.82] [strip_x mkp1 1] 21.1
-via 2 21.1 [ly 16.82]
+hwire m2 [device_y mkp1] [strip_x mkp1 1] $kick_x
+via 2 $kick_x [device_y mkp1]
 ring_jog mkp2 1 right
 strip_via mkp2 1
-hwire m2 [ly 14.38] [strip_x mkp2 1] 23.25
-via 2 23.25 [ly 14.38]
+hwire m2 [device_y mkp2] [strip_x mkp2 1] $supply_x
+via 2 $supply_x [device_y mkp2]
 
 # Wire the compensation and kick capacitors
-rect m4 7.6 [ly 11.0] 8.4 [ly 13.36]
-via 3 8.0 [ly 13.2]
-hwire m3 [ly 13.2] 8.0 13.45 0.34
-rect m4 16.0 [ly 11.0] 17.0 [ly 13.36]
-via 3 16.5 [ly 13.2]
-hwire m3 [ly 13.2] 16.5 21.1 0.34
-vwire m3 21.1 [ly 13.2] [ly 38.63] 0.38
-rect m3 2.0 0.2 4.0 [ly 1.8]
-via 2 2.5 $vss_rail_y
-via 2 3.5 $vss_rail_y
-rect m3 15.0 0.2 16.0 [ly 6.5]
-via 2 15.5 $vss_rail_y
-
-# Route in from M1 across the reset array on metal4, then over the dummies to Cf on metal5
-set in_jog [expr {$reset_left - 0.4}]
-set in_rise [expr {($reset_right + $mim_left) / 2.0 + 0.5}]
-hwire m4 $mid $m1_stack $in_jog 0.3
-vwire m4 $in_jog $mid $in_track 0.3
-hwire m4 $in_track $in_jog $in_rise 0.3
-via 4 $in_rise $in_track
-vwire m5 $in_rise $in_track $mid 1.6
-set cf_x [expr {[site_x $mim_centre_column] - 0.73}]
-via 4 $cf_x $mid
-hwire m5 $mid $in_rise $cf_x 1.6
+# Metal3 keeps 1.2 um from the bottom plates, so both top plates leave on
+# metal4 first.
+set h_exit [expr {$cc_plate_top + 1.5}]
+set h_start [expr {min($h_x - 2.0, $cc_x + $cc_half - 1.0)}]
+rect m4 [expr {$h_start - 0.4}] [expr {$cc_plate_top - 1.0}] [expr {$h_start + 0.4}] [expr {$h_exit + 0.3}]
+via 3 $h_start $h_exit
+hwire m3 $h_exit $h_start $h_x 0.34
+vwire m3 $h_x $h_exit [expr {$load_y - 0.6}] 0.3
+set kick_exit [expr {$ckd_plate_top + 0.45}]
+rect m4 [expr {$ckd_x - 0.4}] [expr {$ckd_plate_top - 1.0}] [expr {$ckd_x + 0.4}] $kick_exit
+hwire m4 $kick_exit $ckd_x $kick_x 0.3
+via 3 $kick_x $kick_exit
+vwire m3 $kick_x $kick_exit [pad_y mkick top] 0.38
 
 # Label the ports in the schematic's order
-port_label in m2 11.5 $mid 1
-port_label amp_out m2 16.3 [ly 20.3] 2
+port_label in m2 [expr {[gate_x m1 0] + 1.0}] $in_level 1
+port_label amp_out m2 [expr {([strip_x msf 0] + [strip_x msf 1]) / 2.0}] [expr {$core_y - 0.9}] 2
 port_label fb m3 [expr {$bus_left + 0.5}] $fb_bus_high 3
 port_label pz m3 [expr {$bus_left + 0.5}] $pz_bus_high 4
-port_label vdd m2 11.0 [ly 40.6] 5
-port_label vss m2 10.0 $vss_rail_y 6
-port_label vbp m3 18.93 [ly 31.0] 7
-port_label vcp m2 14.5 [pad_y mcp bottom] 8
-port_label vcn m2 12.4 [pad_y mcn bottom] 9
-port_label vbn m2 6.0 [pad_y msink bottom] 10
-port_label vsf m3 $vsf_x [ly 18.0] 11
-port_label vfb m2 $vfb_spine $mid 12
-port_label vped m2 6.0 [pad_y mped top] 13
+port_label test_in m3 $test_pad_x $mid 5
+port_label vdd_in m2 [expr {$vbp_x + 3.0}] $vdd_in_top 6
+port_label vdd m2 [expr {$vbp_x + 3.0}] $vdd_line 7
+port_label vss m2 10.0 $vss_rail_y 8
+port_label vbp m3 $vbp_x [expr {($load_y + [device_y mkdl]) / 2.0}] 9
+port_label vcp m2 [gate_x mcp 0] [pad_y mcp bottom] 10
+port_label vcn m2 [dict get $devices(mcn) x] [pad_y mcn bottom] 11
+port_label vbn m2 [dict get $devices(msink) x] [pad_y msink bottom] 12
+port_label vsf m3 $vsf_x [expr {([pad_y msfb top] + [pad_y mkp2 top]) / 2.0}] 13
+port_label vfb m2 $vfb_spine $mid 14
+port_label vped m2 $vped_x [expr {([pad_y mped1 top] + [pad_y mped2 top]) / 2.0}] 15
 
 # Save the cells and the GDS
 select top cell
