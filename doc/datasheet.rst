@@ -205,5 +205,5 @@ Figures
 
 .. figure:: csa_layout.png
 
-   The drawn preamplifier core, 90.1 x 63.9 um. Script
+   The drawn preamplifier core, 93.6 x 63.7 um. Script
    ``layout/render_png.py``, from ``make layout``.
