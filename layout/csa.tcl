@@ -15,7 +15,6 @@ set injection_side 1.1
 set input_size {45 0.5 8}
 set follower_size {24 0.5 8}
 set load_cascode_size {4 1 2}
-set reset_cascode_size {2 0.5 1}
 set pedestal_size {0.42 8 1}
 set pedestal_count 3
 set compensation_side 9.85
@@ -246,7 +245,6 @@ make_mim mim_kick $kick_cap_side
 # Draw the core devices
 make_sized m1 pfet_01v8_lvt $input_size {viagl 100 viagr 100}
 make_sized mped pfet_01v8 $pedestal_size {viagl 100}
-make_sized mfc nfet_01v8_lvt $reset_cascode_size
 make_sized msf nfet_01v8_lvt $follower_size
 make_sized mcp pfet_01v8 $load_cascode_size
 make_device msink nfet_01v8 1 8 1 {viagl 100}
@@ -307,7 +305,7 @@ place_corner mkdl mkdl $block_left [expr {$load_y + $load_height / 2.0 + $ring_g
 set vdd_well_top [expr {[ring_side mkdl top] + $well_margin}]
 
 # Find the lowest centre line that clears the vdd well
-# The M1 gate is taken from its bottom pads, level with the cascode drain
+# The M1 gate is taken from its bottom pads, level with the in stack
 # beside the reset array, so the vdd_in well hangs from the array centre.
 set in_level_offset 0.6
 set m1_pad_offset [expr {[dict get $geometry(m1) w] / 2.0 + [dict get $geometry(m1) gate_gap]}]
@@ -367,9 +365,8 @@ set vdd_line [expr {$vdd_well_top + 0.5}]
 set block_right [expr {max($input_right, [ring_side msf right], [ring_side mkp1 right], [ring_side msfb right])}]
 set kick_x [expr {$block_right + 0.55}]
 set supply_x [expr {$kick_x + 0.9}]
-set cascode_reach [expr {max([dict get $geometry(mfc) w] / 2.0 - 0.3, 0.45)}]
-place_beside mfc mfc [expr {$supply_x + 0.85}] [expr {$in_level - $cascode_reach}]
-set reset_left [expr {[ring_side mfc right] + 1.5}]
+set in_jog [expr {$supply_x + 0.85}]
+set reset_left [expr {$in_jog + 1.5}]
 
 set reset_bottom [expr {$mid - $reset_rows * $unit_pitch_y / 2.0}]
 set reset_right [expr {$reset_left + $reset_columns * $unit_pitch_x}]
@@ -441,7 +438,7 @@ for {set column 0} {$column < $reset_columns} {incr column} {
     set drain [expr {[unit_x $column] - $strip_offset}]
     set source [expr {[unit_x $column] + $strip_offset}]
     if {$column == $reset_centre_column} {
-        # Step the pz line aside over the Mf drain, which is rst
+        # Step the pz line aside over the Mf drain, which is in
         set aside [expr {$drain + 0.9}]
         vwire m2 $drain $pz_bus_low [expr {$mid - 1.0}]
         hwire m2 [expr {$mid - 1.0}] $drain $aside
@@ -462,34 +459,17 @@ for {set column 0} {$column < $reset_columns} {incr column} {
     }
 }
 
-# Take the Mf drain out to its cascode
-# rst leaves between the columns and crosses the first column on a thin
-# metal4 line over the ring below the Mf row.
+# Take the Mf drain out to in between the columns
+# in crosses the array on a thin metal4 line over the ring above the Mf row,
+# where it meets the pz and fb lines only at right angles.
 set mf_drain [expr {[unit_x $reset_centre_column] - $strip_offset}]
 set mf_stack [expr {[unit_x $reset_centre_column] - $unit_pitch_x / 2.0}]
 set in_track [expr {$mid + $unit_pitch_y / 2.0}]
-set rst_track [expr {$mid - $unit_pitch_y / 2.0}]
 hwire m1 $mid $mf_stack $mf_drain
 via 1 $mf_stack $mid
 via 2 $mf_stack $mid
-vwire m3 $mf_stack $rst_track $mid 0.3
-via 3 $mf_stack $rst_track
-
-# Wire the reset cascode
-# Its guard ring reaches the array ring on local interconnect under the vfb
-# spine.
-set rst_stack_y [expr {$in_level - 2 * $cascode_reach}]
-set cascode_source [strip_x mfc 1]
-set cascode_drain [strip_x mfc 0]
-hwire m4 $rst_track $cascode_source $mf_stack 0.3
-vwire m4 $cascode_source $rst_track $rst_stack_y 0.6
-stack $cascode_source $rst_stack_y 1 4
-stack $cascode_drain $in_level 1 4
-vwire m4 $cascode_drain $in_level $in_track 0.6
-via 1 [dict get $devices(mfc) x] [pad_y mfc top]
-hwire m2 [pad_y mfc top] [dict get $devices(mfc) x] $vfb_spine
-set cascode_y [device_y mfc]
-rect li [expr {[ring_side mfc right] - 0.1}] [expr {$cascode_y - 0.15}] [expr {$reset_left + 0.1}] [expr {$cascode_y + 0.15}]
+vwire m3 $mf_stack $mid $in_track 0.3
+via 3 $mf_stack $in_track
 
 # Place the capacitor array
 # The centre row holds Cf, the injection capacitor on its right and dummies
@@ -559,7 +539,9 @@ foreach y [list $pz_bus_low $fb_bus_low $fb_bus_high $pz_bus_high] {
 # Route in across the reset array on metal4, then over the dummies on metal5
 # to Cf and the injection capacitor
 set in_rise [expr {($reset_right + $mim_left) / 2.0 + 0.5}]
-hwire m4 $in_track $cascode_drain $in_rise 0.3
+stack $in_jog $in_level 2 4
+vwire m4 $in_jog $in_level $in_track 0.6
+hwire m4 $in_track $in_jog $in_rise 0.3
 via 4 $in_rise $in_track
 vwire m5 $in_rise $in_track $mid 1.6
 set cf_x [expr {[site_x $mim_centre_column] - 0.73}]
@@ -628,13 +610,13 @@ via 2 $supply_x [expr {$m1_y - 0.8}]
 ring_jog m1 0 left
 ring_jog m1 $input_fingers right
 
-# Join in from M1, the pedestal, the kick and the cascode drain
+# Join in from M1, the pedestal and the kick
 set pedestal_drain [strip_x mped1 1]
 for {set index 1} {$index <= $pedestal_count} {incr index} {
     strip_via mped$index 1
 }
 vwire m2 $pedestal_drain $in_level [device_y mped$pedestal_count]
-hwire m2 $in_level $pedestal_drain $cascode_drain
+hwire m2 $in_level $pedestal_drain $in_jog
 via 1 [gate_x m1 0] $in_level
 via 1 [gate_x m1 [expr {$input_fingers - 1}]] $in_level
 strip_via mkick 0
