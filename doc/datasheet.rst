@@ -205,5 +205,5 @@ Figures
 
 .. figure:: csa_layout.png
 
-   The drawn preamplifier core, 93.6 x 63.7 um. Script
+   The drawn preamplifier core, 91.7 x 63.7 um. Script
    ``layout/render_png.py``, from ``make layout``.
