@@ -59,7 +59,7 @@ xrearm_b timer_b rearm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 * The fb boost ends first and the pedestal boost last, so vfb is settling while
 * the pedestal still pulls fb down. fb can fall again only at the leakage rate.
 xtimer_a_src timer_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 70 nA at tt
-xtimer_a_cap timer_a vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, boost ends about 9 us after the core starts at tt
+xtimer_a_cap timer_a vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 ; 0.8 pF, scaled with the reference current
 xboost_p boost timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xboost_n boost timer_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
 xboost_b_p boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
@@ -79,7 +79,7 @@ xtimer_b_src1 timer_b_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0
 xtimer_b_src2 timer_b_feed pbias timer_b_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
 xtimer_b_gate timer_b boost timer_b_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
 xtimer_b_clear timer_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xtimer_b_cap vdd timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; gate capacitor, no MIM corner, hold lasts about 20 us at tt
+xtimer_b_cap vdd timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=12.5 ad=3.63 as=3.63 pd=25.58 ps=25.58 ; gate capacitor, no MIM corner, scaled with the reference current
 xhold_p hold timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the hold trips near the NMOS threshold, earlier when hot
 xhold_n hold timer_b hold_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_steady_n hold_mid steady vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; in series with xhold_n, so hold falls only when both inputs are high
