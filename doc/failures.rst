@@ -378,3 +378,16 @@ Mpz deficit within the shaping time, and at ss_cold_rc_low with 1 nA the
 +2.04 and +0.67 %, and 48 stacks to +0.94 and -2.13 %, so no count holds
 both leakages. The count stays at 50 (the C1 count) and the rows stand in
 ``signoff/pending`` with the sign-off run's figures.
+
+Start-up slowed by the re-centred reference
+-------------------------------------------
+
+The reference resistor went from 195 to 226 kOhm to bring tt with low
+passives within 22 uW (21.4 uW, ``power`` on the records corner tt_rc_low,
+schematic), which lowers every branch by about a quarter, the timer currents
+too. With the timer capacitors unchanged, ``startup`` at ff_hot_rc_high took
+51.7 us against 50 us (``signoff sim signoff/channel.toml startup restart``
+at the five corners, extracted ``csa``). Both timer capacitors were scaled
+by 0.8 with the current, and the same run at ff_hot_rc_high, ff_hot and tt
+gave 45.6, 32.4 and 37.2 us for start-up and 35.9, 23.5 and 21.8 us for the
+restart.
