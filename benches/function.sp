@@ -4,8 +4,8 @@
 .include trim.spice
 
 * 3000 e at 60 us and 30000 e at 90 us
-isig det in pwl(0 0 60u 0 60.002u 26.7n 60.018u 26.7n 60.02u 0
-+ 90u 0 90.002u 267n 90.018u 267n 90.02u 0)
+isig det in pwl(0 0 60u 0 60.002u {hit*26.7n} 60.018u {hit*26.7n} 60.02u 0
++ 90u 0 90.002u {hit*267n} 90.018u {hit*267n} 90.02u 0)
 
 .save v(out) v(in) v(xch.fb) v(xch.pz) v(xch.xcsa.h) v(xch.vref)
 .tran 20n 110u 0 20n

@@ -6,7 +6,7 @@
 .param electrons=3000
 
 * one hit at 60 us, 20 ns trapezoid of the given charge
-isig det in pulse(0 {electrons*1.602177e-19/18n} 60u 2n 2n 16n 1)
+isig det in pulse(0 {hit*electrons*1.602177e-19/18n} 60u 2n 2n 16n 1)
 
 .save v(out)
 .tran 20n 66u 0 20n

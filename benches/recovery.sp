@@ -4,8 +4,8 @@
 .include trim.spice
 
 * 3000 e at 60 us and 30000 e at 80 us
-isig det in pwl(0 0 60u 0 60.002u 26.7n 60.018u 26.7n 60.02u 0
-+ 80u 0 80.002u 267n 80.018u 267n 80.02u 0)
+isig det in pwl(0 0 60u 0 60.002u {hit*26.7n} 60.018u {hit*26.7n} 60.02u 0
++ 80u 0 80.002u {hit*267n} 80.018u {hit*267n} 80.02u 0)
 
 .save v(out)
 .tran 20n 96u 0 20n

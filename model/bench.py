@@ -19,9 +19,15 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "channel.osdi"
 
 HITS = [(60e-6, 85e-6), (90e-6, 110e-6)]
-STIMULUS = ("isig det in dc 0 ac 1 pwl(0 0 60u 0 60.002u 26.7n 60.018u 26.7n 60.02u 0\n"
-            "+ 90u 0 90.002u 267n 90.018u 267n 90.02u 0)")
 LEAKAGE_SWEEP_NA = [0.1, 0.2, 0.3, 0.5, 0.7, 1, 1.5, 2, 3, 4, 5]
+
+
+def stimulus(scale):
+    """Detector hits at 60 and 90 us, scaled by a SPICE expression, with unit AC current."""
+    small = f"{{{scale}*26.7n}}"
+    large = f"{{{scale}*267n}}"
+    return (f"isig det in dc 0 ac 1 pwl(0 0 60u 0 60.002u {small} 60.018u {small} 60.02u 0\n"
+            f"+ 90u 0 90.002u {large} 90.018u {large} 90.02u 0)")
 
 # Fit bands
 # The preamplifier is fitted well below its loop bandwidth, the shaper and the
@@ -144,8 +150,8 @@ def run_channel(run_dir, corner):
 .include {ROOT}/benches/fixture.spice
 .include {ROOT}/benches/trim.spice
 
-* 3000 e at 60 us and 30000 e at 90 us, unit AC current for .noise
-{STIMULUS}
+* 3000 e at 60 us and 30000 e at 90 us, off during the trim search
+{stimulus("hit")}
 
 .control
 tran 20n 110u 0 20n
@@ -427,7 +433,7 @@ def run_model(run_dir, name, parameters, temperature, pulse_file=None, **changes
 nchannel in out 0 channel_params
 vdet det 0 2.5
 cdet in det {cdet:g}
-{STIMULUS}
+{stimulus("1")}
 
 .control
 pre_osdi {OSDI}
