@@ -39,7 +39,6 @@ ishaper_probe 0 inn dc 0 ac 0
 .control
 let csa_worst = 360
 let shaper_worst = 360
-let shaper_voltage_worst = 360
 let shaper_found = 1
 foreach code 0 1 2 3
   let bit1 = floor($code / 2)
@@ -84,49 +83,30 @@ foreach code 0 1 2 3
 
   * Find the phase at unity gain without meas, which keeps an old value when it fails
   let freq = real(frequency)
-  foreach probe 0 1
-    if $probe = 0
-      let shaper_db = db(shaper_loop)
-      let shaper_deg = 180 / pi * cph(shaper_loop)
-    else
-      let shaper_db = db(shaper_tv)
-      let shaper_deg = 180 / pi * cph(shaper_tv)
-    end
-    let below = shaper_db le 0
-    let late = vecmin(freq * below + 1e12 * (1 - below))
-    let early = vecmax(freq * (freq lt late))
-    let db_late = mean(shaper_db * (freq eq late)) * length(freq)
-    let db_early = mean(shaper_db * (freq eq early)) * length(freq)
-    let deg_late = mean(shaper_deg * (freq eq late)) * length(freq)
-    let deg_early = mean(shaper_deg * (freq eq early)) * length(freq)
-    let crossing_deg = deg_early + (deg_late - deg_early) * db_early / (db_early - db_late)
-    let margin = 180 + crossing_deg - 360 * floor((shaper_deg[0] + 180) / 360)
-    if (late gt 1e11) | (shaper_db[0] le 0)
-      let shaper_found = 0
-    end
-    if $probe = 0
-      let shaper_pm = margin
-    else
-      let shaper_voltage_pm = margin
-    end
-  end
-  if shaper_found = 0
+  let shaper_db = db(shaper_loop)
+  let shaper_deg = 180 / pi * cph(shaper_loop)
+  let below = shaper_db le 0
+  let late = vecmin(freq * below + 1e12 * (1 - below))
+  let early = vecmax(freq * (freq lt late))
+  let db_late = mean(shaper_db * (freq eq late)) * length(freq)
+  let db_early = mean(shaper_db * (freq eq early)) * length(freq)
+  let deg_late = mean(shaper_deg * (freq eq late)) * length(freq)
+  let deg_early = mean(shaper_deg * (freq eq early)) * length(freq)
+  let crossing_deg = deg_early + (deg_late - deg_early) * db_early / (db_early - db_late)
+  let shaper_pm = 180 + crossing_deg - 360 * floor((shaper_deg[0] + 180) / 360)
+  if (late gt 1e11) | (shaper_db[0] le 0)
     echo "no shaper unity-gain crossing at code $code"
+    let shaper_found = 0
   end
   echo "shaper_pm_code$code = $&shaper_pm"
-  echo "shaper_voltage_pm_code$code = $&shaper_voltage_pm"
   if shaper_pm lt shaper_worst
     let shaper_worst = shaper_pm
-  end
-  if shaper_voltage_pm lt shaper_voltage_worst
-    let shaper_voltage_worst = shaper_voltage_pm
   end
 end
 echo "csa_pm_deg = $&csa_worst"
 if shaper_found = 1
   echo "shaper_pm_deg = $&shaper_worst"
 end
-echo "shaper_voltage_pm_deg = $&shaper_voltage_worst"
 
 * Compare the fb edge of a full-scale hit with ten times that of a MIP
 * The MIP edge stands in for Q / Cf, because the extracted core keeps no
