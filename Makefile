@@ -107,13 +107,14 @@ leakage: layout model
 
 # Datasheet figures in doc/
 # The model bench is run here at the five corners, and it needs
-# build/model/channel.osdi from make model. The other inputs take long to make
-# and are not rerun here: the noise runs of make leakage, the model's leakage
-# sweep at tt and ss_cold in build/leakage/model, and build/noise_compare.txt
-# from make noise-compare. plot-inputs stops first when one of them is missing.
-# signoff sim exits 1 when the model misses its row at a corner, which the pulse
-# figure should still show, so that status is printed and pulse.py judges the
-# files. Any other failing status stops the target.
+# build/model/channel.osdi from make model. The supply bench is run at tt. The
+# other inputs take long to make and are not rerun here: the noise runs of make
+# leakage, the model's leakage sweep at tt and ss_cold in build/leakage/model,
+# and build/noise_compare.txt from make noise-compare. plot-inputs stops first
+# when one of them is missing. signoff sim exits 1 when the model misses its row
+# at a corner, which the pulse figure should still show, so that status is
+# printed and pulse.py judges the files. Any other failing status stops the
+# target.
 PLOT_CORNERS := tt,ss_cold,ff_hot,ss_cold_rc_low,ff_hot_rc_high
 
 plots: plot-inputs layout model
@@ -126,6 +127,14 @@ plots: plot-inputs layout model
 	echo "signoff sim model: exit status $$status"; \
 	[ $$status -le 1 ] || exit $$status
 	$(PYTHON) doc/plots/pulse.py build/plots/model doc/pulse_corners.png
+	@echo "== supply at tt"
+	@signoff sim signoff/channel.toml supply --corner tt --out build/plots/supply \
+		> build/plots/supply.log 2>&1; \
+	status=$$?; \
+	cat build/plots/supply.log; \
+	echo "signoff sim supply: exit status $$status"; \
+	[ $$status -le 1 ] || exit $$status
+	$(PYTHON) doc/plots/supply.py build/plots/supply/spec/supply/tt/supply_ac.txt doc/supply_rejection.png
 	$(PYTHON) doc/plots/enc_leakage.py build/leakage doc/enc_leakage.png
 	$(PYTHON) doc/plots/noise_budget.py build/noise_compare.txt doc/noise_budget.png
 	klayout -zz -r layout/render_png.py -rd gds=build/layout/csa.gds -rd png=doc/csa_layout.png
@@ -135,11 +144,11 @@ plot-inputs:
 	@test -d build/leakage/noise/spec/noise || { echo "plots: build/leakage/noise holds no runs, run make leakage first"; exit 1; }
 	@test -d build/leakage/model/spec/model || { echo "plots: build/leakage/model holds no model runs, run make leakage first"; exit 1; }
 
-# Supply events too long for CI, at ss_cold
+# Supply events too long for CI, at ss_cold, and the drift and supply ripple at tt
 records: layout
 	@mkdir -p build/records
-	@status=0; for bench in dip_1v0 ramp_1ms drift_2ms ripple_10k; do \
-		corner=ss_cold; [ $$bench = drift_2ms ] && corner=tt; \
+	@status=0; for bench in dip_1v0 ramp_1ms drift_2ms ripple_10k supply_100k; do \
+		corner=ss_cold; case $$bench in drift_2ms|supply_100k) corner=tt;; esac; \
 		echo "== $$bench at $$corner"; \
 		signoff sim benches/records/records.toml $$bench --corner $$corner --out build/records/$$bench \
 			> build/records/$$bench.log 2>&1 || status=1; \
