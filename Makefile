@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test mip layout model signoff budget noise-compare crossings leakage plots plot-inputs records pending clean
+.PHONY: setup check test mip layout model signoff budget noise-compare crossings leakage plots plot-inputs records trim-record pending clean
 
 setup:
 	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
@@ -154,6 +154,45 @@ records: layout
 			> build/records/$$bench.log 2>&1 || status=1; \
 		cat build/records/$$bench.log; \
 	done; exit $$status
+
+# Trim through test_in at 27 C, the chosen code held over temperature and supply
+# Each corner's code is chosen at its own supply, once through test_in and once
+# with detector hits, then held at 0 and 70 C and 1.62 and 1.98 V. signoff sim
+# exits 1 when a run misses a row, which the record should still show, so only
+# a higher status stops the target and the table script judges the runs.
+# TRIM_VIEW=schematic runs the csa as a schematic.
+TRIM_VIEW ?= extracted
+TRIM_JOBS ?= 2
+TRIM_RECORD_CORNERS := tt ss_cold ss_cold_rc_low ff_hot ff_hot_rc_high
+TRIM_FLAG := $(if $(filter schematic,$(TRIM_VIEW)),--schematic,)
+TRIM_LAYOUT := $(if $(filter schematic,$(TRIM_VIEW)),,layout)
+TRIM_SIM = signoff sim signoff/channel.toml pulse $(TRIM_FLAG) -j $(TRIM_JOBS)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+trim-record: $(TRIM_LAYOUT)
+	rm -rf build/trim_record
+	@mkdir -p build/trim_record
+	@echo "== search through test_in at 27 C"
+	@$(TRIM_SIM) --corner $(subst $(space),$(comma),$(TRIM_RECORD_CORNERS)) --at temp=27 \
+		--out build/trim_record/search_test > build/trim_record/search_test.log 2>&1; \
+	status=$$?; cat build/trim_record/search_test.log; [ $$status -le 1 ] || exit $$status
+	@echo "== search with detector hits at 27 C"
+	@$(TRIM_SIM) --corner $(subst $(space),$(comma),$(TRIM_RECORD_CORNERS)) --at temp=27 --at search_by_test=0 \
+		--out build/trim_record/search_detector > build/trim_record/search_detector.log 2>&1; \
+	status=$$?; cat build/trim_record/search_detector.log; [ $$status -le 1 ] || exit $$status
+	@for corner in $(TRIM_RECORD_CORNERS); do \
+		code=$$($(PYTHON) benches/trim_record.py code build/trim_record/search_test $$corner \
+			--corners $(subst $(space),$(comma),$(TRIM_RECORD_CORNERS))) || exit 1; \
+		echo "== $$corner at code $$code, 0 and 70 C, 1.62 and 1.98 V"; \
+		$(TRIM_SIM) --corner $$corner --at temp=0,70 --at vdd=1.62,1.98 --at fixed_code=$$code \
+			--out build/trim_record/fixed_$$corner > build/trim_record/fixed_$$corner.log 2>&1; \
+		status=$$?; cat build/trim_record/fixed_$$corner.log; [ $$status -le 1 ] || exit $$status; \
+	done
+	$(PYTHON) benches/trim_record.py table build/trim_record --out build/trim_record/table.csv \
+		--corners $(subst $(space),$(comma),$(TRIM_RECORD_CORNERS))
+	$(PYTHON) benches/trim_record.py doc build/trim_record/table.csv --view $(TRIM_VIEW) --out doc/trim_record.rst
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
