@@ -227,19 +227,26 @@ def fixed_table(rows):
     return rst_table(header, body)
 
 
+def where(row):
+    return f"{row['corner']}, {row['temperature_c']:g} C, {row['supply_v']:g} V"
+
+
 def summary(rows):
     fixed = [row for row in rows if row["search"] == "fixed"]
     searches = [row for row in rows if row["search"] == "test"]
     agree = sum(1 for test in searches for detector in rows
                 if detector["search"] == "detector" and detector["corner"] == test["corner"]
                 and detector["code"] == test["code"])
-    peaking = [row["peaking_us"] for row in fixed]
-    gain = [row["gain_mv_fc"] for row in fixed]
+    shortest = min(fixed, key=lambda row: row["peaking_us"])
+    longest = max(fixed, key=lambda row: row["peaking_us"])
+    lowest = min(fixed, key=lambda row: row["gain_mv_fc"])
+    highest = max(fixed, key=lambda row: row["gain_mv_fc"])
     test_charge = max(row["test_charge_pct"] for row in rows)
     return (f"The search through ``test_in`` chose the same code as the search with detector hits at "
             f"{agree} of {len(searches)} corners. With the code held, the peaking ranged from "
-            f"{min(peaking):.3f} to {max(peaking):.3f} us and the gain from {min(gain):.2f} to "
-            f"{max(gain):.2f} mV/fC over 0 to 70 C and 1.62 to 1.98 V. The test charge's gain and peaking "
+            f"{shortest['peaking_us']:.3f} us ({where(shortest)}) to {longest['peaking_us']:.3f} us "
+            f"({where(longest)}) and the gain from {lowest['gain_mv_fc']:.2f} mV/fC ({where(lowest)}) to "
+            f"{highest['gain_mv_fc']:.2f} mV/fC ({where(highest)}). The test charge's gain and peaking "
             f"stayed within {test_charge:.4f} % of the detector hit's in every run.")
 
 
