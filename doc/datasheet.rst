@@ -3,8 +3,9 @@ nene-pixel charge channel
 
 The channel reads one pixel of a thin-film a-Si:H detector and turns the
 charge of each hit into a voltage pulse of about 1 us peaking time whose height
-is the charge. It is built on SKY130 from the kit's devices and runs from one
-supply of 1.62 to 1.98 V. A minimum-ionizing particle (3000 e) gives about
+is the charge. It is built on SKY130 from the kit's devices and runs from
+1.62 to 1.98 V on two supply pins at the same level, ``vdd_in`` for the input
+branch and ``vdd`` for the rest. A minimum-ionizing particle (3000 e) gives about
 25 mV at ``out``, and the channel carries 30000 e within 1 % of a straight
 line.
 
@@ -25,19 +26,25 @@ bias cell are schematics with junction areas and estimated wire loads.
 Pins
 ----
 
-======== ========= ===========================================================
-Pin      Direction Description
-======== ========= ===========================================================
-``in``   input     detector node, positive charge flows in; rests 0.11
-                   to 0.46 V below ``vdd``
-``out``  output    shaped pulse above a baseline 58 to 76 mV above the
-                   internal ``vref`` at 0.5 nA of leakage (0.94 V at tt);
-                   drives the next stage (0.5 pF)
-``tp0``  input     peaking trim, bit 0, static logic level
-``tp1``  input     peaking trim, bit 1, static logic level
-``vdd``  supply    1.62 to 1.98 V
-``vss``  supply    ground
-======== ========= ===========================================================
+=========== ========= ========================================================
+Pin         Direction Description
+=========== ========= ========================================================
+``in``      input     detector node, positive charge flows in; rests 0.11
+                      to 0.46 V below ``vdd``
+``out``     output    shaped pulse above a baseline 58 to 76 mV above the
+                      internal ``vref`` at 0.5 nA of leakage (0.94 V at tt);
+                      drives the next stage (0.5 pF)
+``tp0``     input     peaking trim, bit 0, static logic level
+``tp1``     input     peaking trim, bit 1, static logic level
+``test_in`` input     test charge, a voltage step on the bottom plate of the
+                      injection capacitor whose top plate is ``in``; rests at
+                      0 V
+``vdd_in``  supply    input branch (M1 source and well, pedestal, kick) and
+                      the pedestal gate reference, at the level of ``vdd``;
+                      feed it from a quiet rail (see Supply rejection)
+``vdd``     supply    1.62 to 1.98 V, every other branch
+``vss``     supply    ground
+=========== ========= ========================================================
 
 Operating conditions
 --------------------
@@ -50,9 +57,7 @@ Temperature                  0 to 70 C
 Detector capacitance         0.2 pF
 Detector leakage             0.5 nA nominal; full scale and ENC hold to
                              1 nA (see Leakage)
-Supply ripple                keep well below 20 mV; 20 mV at 10 kHz moves
-                             ``out`` by 87 to 98 mV peak to peak (record
-                             ``ripple_10k``)
+Supply ripple                see Supply rejection
 Load on ``out``              0.5 pF
 Charge per hit               300 to 30000 e, positive into ``in``
 ============================ =============================================
@@ -76,10 +81,33 @@ Code ``tp1``   ``tp0``      Units Peaking at tt (us)   Gain at tt (mV/fC)
 
 The peaking times and gains per code come from the ``pulse`` bench at tt
 (extracted core) in the clean-clone ``.ci/run`` of 2026-12-23 that made the
-characteristics below. Choose the code once per chip by measuring the peaking time
-with a test charge at each code and keeping the one nearest 1.02 us. The
-sign-off benches do the same in ``benches/trim.spice``, and the codes that
-they pick are listed with the characteristics below.
+characteristics below.
+
+Choose the code once per chip through ``test_in``. Step ``test_in`` by
+3000 e over the injection capacitor C_inj with an edge of about 20 ns, measure
+the peaking time at each code, and keep the code nearest 1.02 us. C_inj is
+3.13 fF at tt, 4.03 fF with high and 2.37 fF with low capacitors, so 3000 e
+takes a step of 154 mV at tt (119 to 202 mV over the corners). The sign-off
+benches do the same in ``benches/trim.spice``, with C_inj measured at the
+corner on a kit capacitor of the same size and the detector hit off, and then
+take the gain and peaking of every figure from a detector hit at the chosen
+code. At the five corners the test charge's gain and peaking lie within
+0.0021 % of the detector hit's (``pulse`` bench, ``test_charge_pct``, all
+three cells as schematics). The note Trim record gives the code chosen this
+way at 27 C and held at 0 and 70 C and 1.62 and 1.98 V. Its run at ff with
+high passives, 0 C and 1.98 V reads 4.4 mV/fC and 0.31 us, because the hit at
+60 us meets a channel that has not settled there. ``out`` rests at 1.93 V and
+``pz`` only 24 mV above ``fb`` (``function`` bench at that crossing), and the
+``startup`` bench there reads more than 100 us, all on the schematics.
+
+The peaking does not depend on the size of the step, but the charge does.
+C_inj (1.1 by 1.1 um) is small enough for its edge to count. An AC run on
+single kit capacitors puts it 29 % above and 24 % below its typical value at
+the capacitor corners, against 18 % and 16 % for a Cf unit. A step sized for
+the typical C_inj therefore reads the gain up to 29 % high on a die with high
+capacitors. To calibrate the gain with ``test_in`` you need C_inj of the die,
+for example from a capacitor test structure. The ratio from pixel to pixel on
+one die holds to the MIM mismatch.
 
 Characteristics
 ---------------
@@ -127,6 +155,46 @@ behaviour, both at ff with high passives and 0 C. Start-up takes 54.2 us at
 1.98 V, and a restart at 1.62 V ends with ``fb`` 58 mV from its operating
 point. Both are listed in ``signoff/pending`` and described in the crossings
 note.
+
+Supply rejection
+----------------
+
+The preamplifier holds the source-gate voltage of M1, so ``in`` follows
+``vdd_in`` and the detector capacitance turns every movement of ``vdd_in`` into
+charge. ``vdd_in`` feeds only the input branch and must come from a quiet rail,
+and the detector's bias is best decoupled to ``vdd_in`` rather than to ground.
+Every other branch is on ``vdd``, which reaches ``out`` far more weakly.
+
+======================= ===== ===== ===== ===== ===== ===== ===== =====
+Transfer to ``out``     ``vdd`` (V/V)           ``vdd_in`` (V/V)
+----------------------- ----------------------- -----------------------
+Corner                  Worst 10k   100k  1M    Worst 10k   100k  1M
+======================= ===== ===== ===== ===== ===== ===== ===== =====
+tt                      0.288 0.032 0.235 0.094 20.6  1.95  17.0  5.51
+ss_cold                 0.201 0.031 0.182 0.068 18.3  2.19  16.8  4.12
+ff_hot                  0.387 0.033 0.273 0.142 23.0  1.70  16.3  7.58
+ss_cold_rc_low          0.345 0.035 0.227 0.147 23.7  1.58  15.4  8.98
+ff_hot_rc_high          0.232 0.034 0.221 0.058 17.8  2.36  17.0  3.34
+======================= ===== ===== ===== ===== ===== ===== ===== =====
+
+Worst is the largest magnitude from 1 kHz to 1 MHz, and the other columns are
+at 10 kHz, 100 kHz and 1 MHz. Both transfers peak near 180 kHz, in the
+shaper's band. The figures come from the ``supply`` bench, an AC analysis from
+the operating point of the channel at code 1 after it has been checked against
+the powered-up transient, with the detector on its fixed bias and all three
+cells as schematics. The codes change the worst ``vdd`` figure at tt by less
+than 2 % (0.285 to 0.292). A transient of 1 mV at 100 kHz on ``vdd`` at tt
+(record ``supply_100k``) gives 0.249 V/V against 0.235 from the AC analysis.
+The 6 % lies in the state of the bias cell's supply-rise sense, whose node
+still rests at 0.26 V 100 us after power-up while the operating point holds it
+at 0 V.
+
+Referred to the input with the gain at each corner's code, the rule is:
+
+- each microvolt of ripple on ``vdd_in`` near 180 kHz reads as 2.0 to 2.2 e
+  at ``out``, so keep ``vdd_in`` within 5 uV in the shaper's band to hold the
+  pickup near 10 e, well below the ENC;
+- each millivolt on ``vdd`` near 180 kHz reads as 24 to 34 e.
 
 Leakage
 -------
@@ -202,6 +270,13 @@ Figures
 
    Noise budget against ``.noise`` by source at tt, on the schematics.
    Script ``doc/plots/noise_budget.py``, from ``make noise-compare``.
+
+.. figure:: supply_rejection.png
+
+   ``out``/``vdd`` and ``out``/``vdd_in`` against frequency at tt, code 1.
+   Script ``doc/plots/supply.py``, from the ``supply`` bench run by
+   ``make plots``. The committed figure comes from a run with all three cells
+   as schematics.
 
 .. figure:: csa_layout.png
 

@@ -73,6 +73,7 @@ With the extracted core the same bench gives 127.6 e at tt (table above). The ki
 | `doc/pulse_corners.png` | `doc/plots/pulse.py` | model bench at the five corners: the transistor channel (extracted `csa`, schematic shaper and bias) against the Verilog-A model, 3000 e and 30000 e hits at 0.5 nA |
 | `doc/enc_leakage.png` | `doc/plots/enc_leakage.py` | `noise` bench runs of `make leakage` at tt and ss_cold (extracted `csa`, schematic shaper and bias), and the model's ENC sweep from 0.1 to 5 nA |
 | `doc/noise_budget.png` | `doc/plots/noise_budget.py` | `make noise-compare`: the closed-form budget against `.noise` at tt on the schematics |
+| `doc/supply_rejection.png` | `doc/plots/supply.py` | `supply` bench at tt: `out`/`vdd` and `out`/`vdd_in` against frequency (the committed figure from the schematics) |
 | `doc/csa_layout.png` | `layout/render_png.py` | the drawn core from `make layout` |
 
 The committed figures were drawn on 2026-12-23 by `make plots`, after `make leakage` and `make noise-compare` in the same working tree. In that run of the model bench the model's peaks lie within 2.1 to 4.2 % of the transistors' over the five corners. These figures and the leakage runs behind `enc_leakage.png` were made before the supply-rise sense was added to the bias cell, which is idle once the supply has settled, and were not drawn again with it.
@@ -97,6 +98,8 @@ The datasheet, written as a user guide with pins, operating conditions, trim, ch
 | `in` | input | detector node; positive charge flows in |
 | `out` | output | shaped pulse, rests 76 mV above `vref` at tt and 58 mV at ss_cold with 0.5 nA of leakage; drives the next stage (0.5 pF) |
 | `tp0`, `tp1` | input | static peaking-time trim, logic levels |
+| `test_in` | input | test charge, a voltage step on the injection capacitor (3.1 fF at tt) whose top plate is `in`; 154 mV gives 3000 e at tt |
+| `vdd_in` | supply | input branch (M1 source and well, pedestal, kick) and the pedestal gate reference, at the level of `vdd`, from a quiet rail |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 | Code (`tp1 tp0`) | R1 and R2 units | Scale | Peaking at tt (us) | Gain at tt (mV/fC) |
@@ -106,7 +109,7 @@ The datasheet, written as a user guide with pins, operating conditions, trim, ch
 | 2 (10) | 25 | 1.14 | 1.155 | 54.68 |
 | 3 (11) | 16 | 0.73 | 0.807 | 51.90 |
 
-`tp1` shorts six units of each chain and `tp0` nine, so code 2 lies between codes 0 and 1. The switches are CMOS transmission gates, which conduct at every corner. The peaking times and gains per code are from the `pulse` bench at tt in the run above. Every bench whose figure depends on the peaking (`pulse`, `noise`, `linearity`, `recovery`, `function`) includes `benches/trim.spice`, which powers the channel up at each code and keeps the code whose peaking lies nearest 1.02 us.
+`tp1` shorts six units of each chain and `tp0` nine, so code 2 lies between codes 0 and 1. The switches are CMOS transmission gates, which conduct at every corner. The peaking times and gains per code are from the `pulse` bench at tt in the run above. Every bench whose figure depends on the peaking (`pulse`, `noise`, `linearity`, `recovery`, `function`) includes `benches/trim.spice`. It powers the channel up at each code with a 3000 e step on `test_in`, sized by the injection capacitor measured at the corner, and keeps the code whose peaking lies nearest 1.02 us. The deck's own detector hit then runs at that code and gives the gain and peaking that the benches use. The `pulse` bench prints `test_charge_pct`, the larger of the gain and peaking differences between the test charge and the detector hit. `make trim-record` chooses the code at 27 C at each corner, holds it at 0 and 70 C and at 1.62 and 1.98 V, and writes `doc/trim_record.rst`.
 
 ## Files
 
@@ -119,6 +122,7 @@ The datasheet, written as a user guide with pins, operating conditions, trim, ch
 | `layout/csa.tcl` | the drawn `csa` core in Magic; `make layout` builds it into `build/layout` |
 | `benches/*.sp` | the sign-off benches, with `setup.spice` (supply, trim drive, detector, load) and `trim.spice` (trim search) that they share |
 | `benches/records/` | supply events too long for CI (`make records`) |
+| `benches/trim_record.py` | table and note of `make trim-record` |
 | `benches/blocks/` | block benches for the bias and the shaper |
 | `budget/enc.py` | the noise budget |
 | `model/channel.va` | the Verilog-A model of the channel (`make model`) |
