@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup check test mip layout model signoff budget noise-compare crossings leakage plots plot-inputs records pending clean
+.PHONY: setup check test mip layout model signoff budget noise-compare crossings leakage plots plot-inputs records trim-record pending clean
 
 setup:
 	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
@@ -115,13 +115,14 @@ leakage: layout model
 
 # Datasheet figures in doc/
 # The model bench is run here at the five corners, and it needs
-# build/model/channel.osdi from make model. The other inputs take long to make
-# and are not rerun here: the noise runs of make leakage, the model's leakage
-# sweep at tt and ss_cold in build/leakage/model, and build/noise_compare.txt
-# from make noise-compare. plot-inputs stops first when one of them is missing.
-# signoff sim exits 1 when the model misses its row at a corner, which the pulse
-# figure should still show, so that status is printed and pulse.py judges the
-# files. Any other failing status stops the target.
+# build/model/channel.osdi from make model. The supply bench is run at tt. The
+# other inputs take long to make and are not rerun here: the noise runs of make
+# leakage, the model's leakage sweep at tt and ss_cold in build/leakage/model,
+# and build/noise_compare.txt from make noise-compare. plot-inputs stops first
+# when one of them is missing. signoff sim exits 1 when the model misses its row
+# at a corner, which the pulse figure should still show, so that status is
+# printed and pulse.py judges the files. Any other failing status stops the
+# target.
 PLOT_CORNERS := tt,ss_cold,ff_hot,ss_cold_rc_low,ff_hot_rc_high
 
 plots: plot-inputs layout model
@@ -134,6 +135,14 @@ plots: plot-inputs layout model
 	echo "signoff sim model: exit status $$status"; \
 	[ $$status -le 1 ] || exit $$status
 	$(PYTHON) doc/plots/pulse.py build/plots/model doc/pulse_corners.png
+	@echo "== supply at tt"
+	@signoff sim signoff/channel.toml supply --corner tt --out build/plots/supply \
+		> build/plots/supply.log 2>&1; \
+	status=$$?; \
+	cat build/plots/supply.log; \
+	echo "signoff sim supply: exit status $$status"; \
+	[ $$status -le 1 ] || exit $$status
+	$(PYTHON) doc/plots/supply.py build/plots/supply/spec/supply/tt/supply_ac.txt doc/supply_rejection.png
 	$(PYTHON) doc/plots/enc_leakage.py build/leakage doc/enc_leakage.png
 	$(PYTHON) doc/plots/noise_budget.py build/noise_compare.txt doc/noise_budget.png
 	klayout -zz -r layout/render_png.py -rd gds=build/layout/csa.gds -rd png=doc/csa_layout.png
@@ -143,16 +152,55 @@ plot-inputs:
 	@test -d build/leakage/noise/spec/noise || { echo "plots: build/leakage/noise holds no runs, run make leakage first"; exit 1; }
 	@test -d build/leakage/model/spec/model || { echo "plots: build/leakage/model holds no model runs, run make leakage first"; exit 1; }
 
-# Supply events too long for CI, at ss_cold
+# Supply events too long for CI, at ss_cold, and the drift and supply ripple at tt
 records: layout
 	@mkdir -p build/records
-	@status=0; for bench in dip_1v0 ramp_1ms drift_2ms ripple_10k; do \
-		corner=ss_cold; [ $$bench = drift_2ms ] && corner=tt; \
+	@status=0; for bench in dip_1v0 ramp_1ms drift_2ms ripple_10k supply_100k; do \
+		corner=ss_cold; case $$bench in drift_2ms|supply_100k) corner=tt;; esac; \
 		echo "== $$bench at $$corner"; \
 		signoff sim benches/records/records.toml $$bench --corner $$corner --out build/records/$$bench \
 			> build/records/$$bench.log 2>&1 || status=1; \
 		cat build/records/$$bench.log; \
 	done; exit $$status
+
+# Trim through test_in at 27 C, the chosen code held over temperature and supply
+# Each corner's code is chosen at its own supply, once through test_in and once
+# with detector hits, then held at 0 and 70 C and 1.62 and 1.98 V. signoff sim
+# exits 1 when a run misses a row, which the record should still show, so only
+# a higher status stops the target and the table script judges the runs.
+# TRIM_VIEW=schematic runs the csa as a schematic.
+TRIM_VIEW ?= extracted
+TRIM_JOBS ?= 2
+TRIM_RECORD_CORNERS := tt ss_cold ss_cold_rc_low ff_hot ff_hot_rc_high
+TRIM_FLAG := $(if $(filter schematic,$(TRIM_VIEW)),--schematic,)
+TRIM_LAYOUT := $(if $(filter schematic,$(TRIM_VIEW)),,layout)
+TRIM_SIM = signoff sim signoff/channel.toml pulse $(TRIM_FLAG) -j $(TRIM_JOBS)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+trim-record: $(TRIM_LAYOUT)
+	rm -rf build/trim_record
+	@mkdir -p build/trim_record
+	@echo "== search through test_in at 27 C"
+	@$(TRIM_SIM) --corner $(subst $(space),$(comma),$(TRIM_RECORD_CORNERS)) --at temp=27 \
+		--out build/trim_record/search_test > build/trim_record/search_test.log 2>&1; \
+	status=$$?; cat build/trim_record/search_test.log; [ $$status -le 1 ] || exit $$status
+	@echo "== search with detector hits at 27 C"
+	@$(TRIM_SIM) --corner $(subst $(space),$(comma),$(TRIM_RECORD_CORNERS)) --at temp=27 --at search_by_test=0 \
+		--out build/trim_record/search_detector > build/trim_record/search_detector.log 2>&1; \
+	status=$$?; cat build/trim_record/search_detector.log; [ $$status -le 1 ] || exit $$status
+	@for corner in $(TRIM_RECORD_CORNERS); do \
+		code=$$($(PYTHON) benches/trim_record.py code build/trim_record/search_test $$corner \
+			--corners $(subst $(space),$(comma),$(TRIM_RECORD_CORNERS))) || exit 1; \
+		echo "== $$corner at code $$code, 0 and 70 C, 1.62 and 1.98 V"; \
+		$(TRIM_SIM) --corner $$corner --at temp=0,70 --at vdd=1.62,1.98 --at fixed_code=$$code \
+			--out build/trim_record/fixed_$$corner > build/trim_record/fixed_$$corner.log 2>&1; \
+		status=$$?; cat build/trim_record/fixed_$$corner.log; [ $$status -le 1 ] || exit $$status; \
+	done
+	$(PYTHON) benches/trim_record.py table build/trim_record --out build/trim_record/table.csv \
+		--corners $(subst $(space),$(comma),$(TRIM_RECORD_CORNERS))
+	$(PYTHON) benches/trim_record.py doc build/trim_record/table.csv --view $(TRIM_VIEW) --out doc/trim_record.rst
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
