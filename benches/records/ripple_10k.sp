@@ -5,6 +5,7 @@
 
 vdd vdd_dc 0 pwl(0 0 10u {vdd})
 vrip vdd vdd_dc sin(0 20m 10k 80u)
+vdd_in vdd_in 0 pwl(0 0 10u {vdd})
 vtp0 tp0_drive 0 pwl(0 0 10u {vdd})
 rtp0 tp0_drive tp0 1k
 vtp1 tp1 0 0
