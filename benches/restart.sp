@@ -3,10 +3,14 @@
 .include ../circuits/channel.spice
 .include detector.spice
 
-.param dip_start=55u dip_edge=0.3u dip_length=5u dip_level=0
+.param dip_start=55u dip_edge=0.3u dip_length=5u dip_level=0 ileak=0.5n
+
+* Simulate this long after the supply starts to return
+.param window=60.7u
 .csparam supply = {vdd}
 .csparam dip_start = {dip_start}
 .csparam dip_return = {dip_start + dip_edge + dip_length}
+.csparam stop = {dip_start + dip_edge + dip_length + window}
 
 * Ramp the supply, then dip it
 * tp0 is a logic level from the same supply, so it dips too.
@@ -20,17 +24,18 @@ rtp0 tp0_drive tp0 1k
 vtp1 tp1 0 0
 
 vdet det 0 2.5
-xdet in det detector
+xdet in det detector ileak={ileak}
 
 vtest test_in 0 dc 0
 xch in out tp0 tp1 test_in vdd_in vdd 0 channel
 cload out 0 0.5p
 
 .save v(out) v(xch.fb) v(xch.xbias.rsense)
-.tran 50n 121u
+.tran 50n {dip_start + dip_edge + dip_length + window}
 
 .control
-echo "running the power-up and the supply dip to 121 us"
+let stop_us = stop * 1e6
+echo "running the power-up and the supply dip to $&stop_us us"
 run
 set dip_plot = $curplot
 

@@ -2,13 +2,16 @@
 
 .include setup.spice
 
+.param window=100u
 .csparam supply = {vdd}
+.csparam window = {window}
 
 .save v(out) v(xch.fb) v(xch.xbias.rsense)
-.tran 50n 100u
+.tran 50n {window}
 
 .control
-echo "running the supply ramp to 100 us"
+let window_us = window * 1e6
+echo "running the supply ramp to $&window_us us"
 run
 set ramp_plot = $curplot
 
