@@ -14,8 +14,15 @@ vtp1 tp1_drive 0 pwl(0 0 10u {vdd*tp1})
 rtp1 tp1_drive tp1 1k
 
 * test charge step at 60 us, 20 ns edge
-vtest test_drive 0 pwl(0 0 60u 0 60.02u {test_step})
+vtest test_drive 0 pwl(0 0 60u 0 60.02u {test_step}) ac 0
 rtest test_drive test_in 1k
+
+* Injection capacitor probe
+* cin_hold is negligible until the trim search raises it for one AC point,
+* when it holds in at AC ground, so the current in vin_hold is that of every
+* capacitance from test_in to in, the core's wiring included.
+vin_hold in_hold 0 dc 0
+cin_hold in in_hold 1e-21
 
 * detector on a fixed bias, channel, next stage
 vdet det 0 2.5

@@ -12,14 +12,7 @@
 .csparam fixed_code = {fixed_code}
 .csparam search_by_test = {search_by_test}
 
-* Injection capacitor probe
-* A kit instance of the same size as xcinj in the csa, on a source of its own,
-* gives the capacitor at the corner without reaching into the netlist, whose
-* device names differ once the core is extracted.
-vcinj_probe cinj_probe 0 dc 0 ac 1
-xcinj_probe cinj_probe 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-
-.save v(out) v(xch.fb) i(vcinj_probe)
+.save v(out) v(xch.fb) i(vin_hold)
 
 .control
 let trim_target = 1.02e-6
@@ -38,10 +31,16 @@ let test_step_v = 0
 let run_code = -1
 let run_test = -1
 
-* Measure the injection capacitor at 1 MHz, where its series resistance is negligible
+* Measure the injection capacitance at 1 MHz with in held at AC ground
+* The supplies are at zero in this operating point, which leaves the
+* capacitances between test_in and in as they are.
+alter cin_hold = 1
+alter vtest acmag = 1
 ac lin 1 1meg 1meg
-let cinj = -imag(i(vcinj_probe)) / (2 * pi * 1meg)
+let cinj = imag(i(vin_hold)) / (2 * pi * 1meg)
 destroy all
+alter cin_hold = 1e-21
+alter vtest acmag = 0
 if cinj gt 0
   let test_step_v = 480.6e-18 / cinj
 else

@@ -47,7 +47,7 @@ xr1_30 r1_29 r1_30 vss shaper_r1_unit
 xr1_31 r1_30 sum vss shaper_r1_unit
 
 * R2, out to sum
-* 113 kOhm units, 2.49 MOhm at code 1 against C2
+* 120 kOhm units, 2.65 MOhm at code 1 against C2
 xr2_01 out r2_01 vss shaper_r2_unit
 xr2_02 r2_01 r2_02 vss shaper_r2_unit
 xr2_03 r2_02 r2_03 vss shaper_r2_unit
@@ -105,9 +105,9 @@ xinv1n tp1_b tp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xinv1p tp1_b tp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Feedback capacitor
-* One 0.32 pF plate with its bottom plate on out. With as many Mpz stacks as
-* C1 units the gain is close to N / (e C2), so C2 sets it near 57 mV/fC at tt.
-xc2 sum out sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
+* One 0.30 pF plate with its bottom plate on out. It gives about 52 mV/fC at
+* tt with the drawn preamplifier.
+xc2 sum out sky130_fd_pr__cap_mim_m3_1 w=12.0 l=12.0
 
 * OTA
 * The tail is 1.5 times the follower sink, about 3.1 uA at tt, which cuts the
@@ -128,5 +128,5 @@ xr a b body sky130_fd_pr__res_high_po w=0.35 l=28.0
 .ends shaper_r1_unit
 
 .subckt shaper_r2_unit a b body
-xr a b body sky130_fd_pr__res_high_po w=0.35 l=112.7
+xr a b body sky130_fd_pr__res_high_po w=0.35 l=120.3
 .ends shaper_r2_unit

@@ -20,11 +20,19 @@ def mim_size(path, instance):
     return float(values["w"]), float(values["l"])
 
 
-def test_injection_probe_matches_the_csa():
-    print("comparing the trim search's capacitor probe with xcinj")
-    probe = mim_size(ROOT / "benches" / "trim.spice", "xcinj_probe")
-    core = mim_size(ROOT / "circuits" / "csa.spice", "xcinj")
-    assert probe == core
+def test_injection_capacitor_in_the_csa():
+    print("reading xcinj in the csa")
+    assert mim_size(ROOT / "circuits" / "csa.spice", "xcinj") == (1.1, 1.1)
+
+
+def test_injection_probe_is_released():
+    # The hold capacitor must be back at its negligible value before any
+    # transient of the search.
+    text = (ROOT / "benches" / "trim.spice").read_text()
+    raised = text.index("alter cin_hold = 1\n")
+    released = text.index("alter cin_hold = 1e-21")
+    first_tran = text.index("tran ")
+    assert raised < released < first_tran
 
 
 def test_size_reader_known_answer(tmp_path):
