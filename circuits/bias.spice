@@ -57,7 +57,7 @@ xrearm_b timer_b rearm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 
 * Time the boost
 * The fb boost ends first and the pedestal boost last, so vfb is settling while
-* the pedestal still pulls fb down. fb can fall again only at the leakage rate.
+* the pedestal still pulls fb down. A weaker pedestal then settles fb (below).
 xtimer_a_src timer_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 70 nA at tt
 xtimer_a_cap timer_a vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 ; 0.8 pF, scaled with the reference current
 xboost_p boost timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L=1 limits crowbar current
@@ -79,7 +79,7 @@ xtimer_b_src1 timer_b_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0
 xtimer_b_src2 timer_b_feed pbias timer_b_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
 xtimer_b_gate timer_b boost timer_b_feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
 xtimer_b_clear timer_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xtimer_b_cap vdd timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=12.5 ad=3.63 as=3.63 pd=25.58 ps=25.58 ; gate capacitor, no MIM corner, scaled with the reference current
+xtimer_b_cap vdd timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=12.1 l=12.1 ad=3.51 as=3.51 pd=24.78 ps=24.78 ; gate capacitor, no MIM corner, scaled with the reference current and 6 % shorter for the settling pedestal
 xhold_p hold timer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the hold trips near the NMOS threshold, earlier when hot
 xhold_n hold timer_b hold_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_steady_n hold_mid steady vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; in series with xhold_n, so hold falls only when both inputs are high
@@ -200,6 +200,26 @@ xped_sink1 vped fb_level ped_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=13.4 ad=0
 xped_sink2 ped_sink fb_level vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=13.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with the one above
 xped_pre_src ped_pre nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.35 uA pulls vped down while boosting
 xped_pre_sw vped pedestal_boost ped_pre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+
+* Settle fb from below
+* The boost leaves fb anywhere between its rails, and above its level it falls
+* only at the leakage rate, so the hold could end with fb still moving and the
+* reset gates would carry that step onto the filtered vfb. A pedestal of a few
+* nA (about 4 nA at ss_cold) stays on after the boost until timer_b is about
+* two thirds of the way to the hold's trip point. It pulls fb some 60 mV below
+* its level at every leakage without loading the follower through the Mpz
+* stacks, and fb then rises to its level at the reset's own rate while the
+* lines are still shorted.
+xped_hold_src1 ped_hold pbias ped_hold_m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series, about 20 nA
+xped_hold_src2 ped_hold_m1 pbias ped_hold_m2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xped_hold_src3 ped_hold_m2 pbias ped_hold_m3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xped_hold_src4 ped_hold_m3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xped_hold_det ped_hold timer_b vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide lvt against 20 nA, so it trips well below the hold
+xped_settle_sw vped ped_hold ped_settle vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xped_settle_src1 ped_settle nbias ped_settle_m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series, about 20 nA on vped
+xped_settle_src2 ped_settle_m1 nbias ped_settle_m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xped_settle_src3 ped_settle_m2 nbias ped_settle_m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xped_settle_src4 ped_settle_m3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bias the filter gates
 * Each gate sits one 40 pA diode drop above its raw node. A filter device a twelfth

@@ -391,3 +391,70 @@ at the five corners, extracted ``csa``). Both timer capacitors were scaled
 by 0.8 with the current, and the same run at ff_hot_rc_high, ff_hot and tt
 gave 45.6, 32.4 and 37.2 us for start-up and 35.9, 23.5 and 21.8 us for the
 restart.
+
+Injection capacitor measured beside the channel
+-----------------------------------------------
+
+The first trim search measured C_inj on a kit capacitor of the same size on
+a source of its own, so that the deck did not reach into the netlist. With
+the extracted core the ``pulse`` bench then gave ``test_charge_pct`` of 9 to
+15.5 % at the five corners, because Magic extracts about 0.37 fF of fringe
+beside the 1.1 um plate (11 % of it), which the lone kit capacitor does not
+have. The search now holds ``in`` at AC ground through a capacitor that is
+negligible except during one AC point at 1 MHz, and reads C_inj from the
+current in that hold, so every capacitance from ``test_in`` to ``in`` counts,
+the wiring included. ``signoff sim signoff/channel.toml pulse --corner tt``
+then gave ``cinj_ff`` 3.52 fF and ``test_charge_pct`` 0.78 % on the extracted
+core.
+
+C2 sized for the drawn core
+---------------------------
+
+With 50 Mpz stacks the shaper's C2 was raised to 0.32 pF for a gain near
+57 mV/fC on the schematic. The extracted core gives less gain than the
+schematic, because its fringe adds to Cf, and the ``pulse`` bench read
+39.49 mV/fC at ss_cold with no leakage (limit 40) and 40.89 mV/fC at
+ff_hot_rc_high. C2 went back to 0.30 pF and R2 to 120 kOhm units, which keep
+the peaking; the same bench at tt then gave 51.7 mV/fC.
+
+Stability margin counted one turn high
+--------------------------------------
+
+With the Mf drain on ``in`` the loop phase at the first point of the
+``stability`` sweep (100 Hz) is already below 180 degrees, and the bench
+took the margin as the phase at unity gain less a start that was one turn
+off. It printed about 441 degrees for every trim code, and the row read the
+starting value of 360. The bench now wraps the phase at the crossing into one
+turn before it takes 180 degrees off, for the preamplifier and for the
+shaper, which is measured by Tian's double injection as well.
+
+fb left above its level after the boost
+---------------------------------------
+
+The full ``signoff run signoff/channel.toml`` after the changes above found
+the ``noise`` bench at ss_cold with no ENC: the operating point put ``fb``
+43 mV away from the powered-up transient. A scratch deck of the same netlist
+at ss_cold, code 3, 0.5 nA showed the cause. While the boost runs the
+preamplifier swings between its rails with a period of about 6 us, and the
+trim code decides where in that swing the pedestal boost ends. At code 3 it
+ended with ``fb`` at 0.93 V against 0.565 V at rest. Above its level ``fb``
+falls only at the leakage rate (24 mV/us at 0.5 nA, 4 mV/us with no
+leakage), so the hold ended at 37.5 us with ``fb`` still falling, and the
+reset gates carried the last 90 mV of that fall onto ``vfb`` at a ratio near
+one half. The filter then keeps the error for milliseconds. The same
+mechanism is why ``startup_no_leakage`` never settled at ss_cold and
+ss_cold_rc_low.
+
+Keying the pedestal boost to the hold timer instead lengthened start-up at
+ff_hot_rc_high to the hold's end. A faster ``vfb`` filter (the gate diode fed
+from the reference at 25 to 50 nA) let the error decay within about 10 us but
+changed the rest level of ``fb`` by 12 mV. The fix kept is a second, weak
+pedestal (about 4 nA at ss_cold) that stays on after the boost until
+``timer_b`` reaches the trip point of a wide low-Vt device against 20 nA,
+about two thirds of the way to the hold. It pulls ``fb`` about 60 mV below
+its level without overloading the follower, and ``fb`` then rises to its
+level at the reset's rate before the hold ends. In the scratch deck ``fb`` at
+60 us then lay within 0.5 mV (ss_cold, code 3, 0.5 nA), 0.3 mV (tt, code 1)
+and 0.1 mV (ff_hot_rc_high, code 3) of the operating point, against 38 mV at
+ss_cold before. With no leakage at ss_cold it ends 12 mV high with ``out``
+0.6 mV from its operating point, against 33 mV and 150 us before.

@@ -5,10 +5,11 @@ Bias start-up bench
 .temp 27
 
 * Ramp both supplies
+* vdd_load is the input rail, which also feeds the pedestal gate reference.
 vdd_bias vdd_bias 0 pwl(0 0 10u {vsupply})
 vdd_load vdd_load 0 pwl(0 0 10u {vsupply})
 
-xbias vdd_bias 0 vbp vcp vcn vbn vsf vfb vref vota vped bias
+xbias vdd_load vdd_bias 0 vbp vcp vcn vbn vsf vfb vref vota vped bias
 
 * Load vbn and vcn
 * Stand in for M1 with a current source that follows the supply ramp.
@@ -34,7 +35,7 @@ xload_ota ota_drain vref tail_drain 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as
 vota_drain ota_drain 0 1.0
 
 * Load vfb with the reset stacks
-* Hang Mf and the 56 Mpz stacks on vfb, because they set its start-up time.
+* Hang Mf and the 50 Mpz stacks on vfb, because they set its start-up time.
 vfb_hold fb_hold 0 0.5
 vin_hold in_hold 0 1.5
 vpz_hold pz_hold 0 0.87
@@ -49,8 +50,6 @@ xload_mpz31 pz_hold vfb fb_hold 0 bias_reset_stack_5
 xload_mpz36 pz_hold vfb fb_hold 0 bias_reset_stack_5
 xload_mpz41 pz_hold vfb fb_hold 0 bias_reset_stack_5
 xload_mpz46 pz_hold vfb fb_hold 0 bias_reset_stack_5
-xload_mpz51 pz_hold vfb fb_hold 0 bias_reset_stack_5
-xload_mpz56 pz_hold vfb fb_hold 0 bias_reset_stack
 
 * Load vped
 vped_drain ped_drain 0 1.5
