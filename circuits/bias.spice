@@ -204,19 +204,19 @@ xped_pre_sw vped pedestal_boost ped_pre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * Settle fb from below
 * The boost leaves fb anywhere between its rails, and above its level it falls
 * only at the leakage rate, so the hold could end with fb still moving and the
-* reset gates would carry that step onto the filtered vfb. A pedestal of a few
-* nA (about 4 nA at ss_cold) stays on after the boost until timer_b is about
-* two thirds of the way to the hold's trip point. It pulls fb some 60 mV below
-* its level at every leakage without loading the follower through the Mpz
-* stacks, and fb then rises to its level at the reset's own rate while the
-* lines are still shorted.
+* reset gates would carry that step onto the filtered vfb. A pedestal of about
+* 1 nA stays on after the boost until timer_b is about two thirds of the way to
+* the hold's trip point. It brings fb down at about 50 mV/us to some 50 mV
+* below its level without loading the follower through the Mpz stacks, and fb
+* then rises to its level at the reset's own rate while the lines are still
+* shorted.
 xped_hold_src1 ped_hold pbias ped_hold_m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series, about 20 nA
 xped_hold_src2 ped_hold_m1 pbias ped_hold_m2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xped_hold_src3 ped_hold_m2 pbias ped_hold_m3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xped_hold_src4 ped_hold_m3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xped_hold_det ped_hold timer_b vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide lvt against 20 nA, so it trips well below the hold
 xped_settle_sw vped ped_hold ped_settle vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
-xped_settle_src1 ped_settle nbias ped_settle_m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series, about 20 nA on vped
+xped_settle_src1 ped_settle nbias ped_settle_m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of four in series, about 20 nA from vped
 xped_settle_src2 ped_settle_m1 nbias ped_settle_m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xped_settle_src3 ped_settle_m2 nbias ped_settle_m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xped_settle_src4 ped_settle_m3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -449,12 +449,49 @@ Keying the pedestal boost to the hold timer instead lengthened start-up at
 ff_hot_rc_high to the hold's end. A faster ``vfb`` filter (the gate diode fed
 from the reference at 25 to 50 nA) let the error decay within about 10 us but
 changed the rest level of ``fb`` by 12 mV. The fix kept is a second, weak
-pedestal (about 4 nA at ss_cold) that stays on after the boost until
-``timer_b`` reaches the trip point of a wide low-Vt device against 20 nA,
-about two thirds of the way to the hold. It pulls ``fb`` about 60 mV below
+pedestal (about 1 nA) that stays on after the boost until ``timer_b`` reaches
+the trip point of a wide low-Vt device against 20 nA, about two thirds of the
+way to the hold. It brings ``fb`` down at about 50 mV/us to some 50 mV below
 its level without overloading the follower, and ``fb`` then rises to its
 level at the reset's rate before the hold ends. In the scratch deck ``fb`` at
 60 us then lay within 0.5 mV (ss_cold, code 3, 0.5 nA), 0.3 mV (tt, code 1)
 and 0.1 mV (ff_hot_rc_high, code 3) of the operating point, against 38 mV at
-ss_cold before. With no leakage at ss_cold it ends 12 mV high with ``out``
-0.6 mV from its operating point, against 33 mV and 150 us before.
+ss_cold before. The detector's width sets where the pedestal ends: at 20 um
+the ``startup`` bench read 100 us at ss_cold_rc_low, at 80 um 53.1 us at
+ff_hot_rc_high, and at 40 um, with the hold timer's capacitor 6 % smaller,
+48.8 us at ff_hot_rc_high and at most 45.3 us elsewhere (``signoff sim
+signoff/channel.toml startup`` at the five corners on copies of the project).
+The whole ``signoff run signoff/channel.toml`` then met every row of the
+specification.
+
+With no leakage at ss_cold the pedestal ends while ``fb`` is still coming
+down, and ``fb`` rises through the rest of the hold at the slow reset's rate
+(about 8 us per e-fold at 100 pA). It ends 14 mV above its operating point,
+against 33 mV below before, so ``startup_no_leakage`` and
+``restart_no_leakage`` still miss at ss_cold and ss_cold_rc_low.
+
+A third attempt kept the pedestal and made the ``vfb`` filter capacitor
+1.0 pF and 1.5 pF instead of 0.5 pF, so that the reset gates carry less of
+the late rise of ``fb`` onto it. In the scratch deck with no leakage ``fb``
+then ended 7.2 and 6.6 mV above its operating point at ss_cold (code 3) and
+8.3 and 7.8 mV at ss_cold_rc_low (code 0), against the 5 mV that the restart
+asks for, and ``out`` 1.7 mV from its own at ss_cold_rc_low. It does not meet
+the rows and it would change the reset's band conductance, which the model
+is fitted to, so it was not kept. The two rows stay in ``signoff/pending``.
+
+Output stage compressing at a high baseline
+-------------------------------------------
+
+The baseline of ``out`` climbs with the leakage, because the Mpz stacks pass
+N times the detector current through R2 (about 190 mV at 1 nA with code 0 at
+ss_cold_rc_low). There a 30000 e pulse took ``out`` to about 1.35 V at
+1.62 V, where the OTA's PMOS load (2/4 um at about 1.5 uA, some 0.35 V of
+Vdsat) leaves saturation, and the full sign-off run read
+``linearity_leakage_range`` 2.19 % and ``gain_vs_charge_leakage_range``
+7.0 % at ss_cold_rc_low with 1 nA, and ``linearity`` 0.94 % at 0.5 nA. Both
+load devices are now 8/4 um, which halves their Vdsat. ``signoff sim
+signoff/channel.toml linearity --corner ss_cold_rc_low,ss_cold --at
+ileak=0,0.5n,1n`` then read 0.78, 0.17 and 0.45 % at ss_cold_rc_low (1 nA,
+0.5 nA, 0 nA), and ``gain_vs_charge_pct`` -1.64 % at 1 nA there. Without the
+compression the hit-size step of the reset is no longer partly offset, and
+``gain_vs_charge`` at ss_cold with 0.5 nA rose from 2.13 to 2.50 %.

@@ -4,17 +4,18 @@ Detector leakage
 The detector leakage flows from ``in`` through the reset device Mf to ``fb``.
 Mf works in weak inversion, so its conductance is the reset current over
 n UT, and the reset time constant Cf n UT / I shortens as the leakage rises.
-The reset current is the leakage plus the pedestal of about 30 pA from
+The reset current is the leakage plus the pedestal of about 100 pA from
 ``vped``.
 
-The 56 Mpz stacks share the gate and source of Mf and each carries about 0.956
-of its current, so together they draw N = 53.5 times the reset current out of
-``pz``. The OTA holds ``sum`` at ``vref`` and C2 blocks DC, so that current
-comes from ``out`` through R2 and R1. The shaper baseline therefore rests at
-``vref`` + N I R2 and climbs with the leakage, while ``pz`` rests at ``vref`` -
-N I R1 and falls towards ``fb``. The C1 and Mpz network has its zero near the
-reset time constant and follows it, so the pole-zero cancellation holds while
-Mpz stays saturated.
+The 50 Mpz stacks, one for each C1 unit, share the gate and source of Mf. Each
+carries a little less than the Mf current, because its drain sits at ``pz``
+and that of Mf at ``in``, so together they draw nearly N = 50 times the reset
+current out of ``pz``. The OTA holds ``sum`` at ``vref`` and C2 blocks DC, so
+that current comes from ``out`` through R2 and R1. The shaper baseline
+therefore rests at ``vref`` + N I R2 and climbs with the leakage, while ``pz``
+rests at ``vref`` - N I R1 and falls towards ``fb``. The C1 and Mpz network has
+its zero near the reset time constant and follows it, so the pole-zero
+cancellation holds while Mpz stays saturated.
 
 Two margins shrink as the leakage rises. The climbing baseline leaves less room
 for a large pulse under ``vdd``, and the falling ``pz`` narrows ``pz`` - ``fb``,
