@@ -495,3 +495,23 @@ ileak=0,0.5n,1n`` then read 0.78, 0.17 and 0.45 % at ss_cold_rc_low (1 nA,
 0.5 nA, 0 nA), and ``gain_vs_charge_pct`` -1.64 % at 1 nA there. Without the
 compression the hit-size step of the reset is no longer partly offset, and
 ``gain_vs_charge`` at ss_cold with 0.5 nA rose from 2.13 to 2.50 %.
+
+Core sense lost at the cold ff crossing
+---------------------------------------
+
+The mismatch record of ``core_good`` (``benches/records/core_good_mismatch.sp``,
+the bias cell alone with the stand-in loads of the block bench) found the cell
+re-armed for good at ff with high passives, 0 C and 1.98 V, with no mismatch
+at all. The re-centred reference gives the core-current copy ``xgood_src``
+about 0.21 uA there, while the chain of 20 low-Vt devices with their gates at
+``vdd`` takes about 0.31 uA, so ``core_good`` settled at 0.54 V against a
+trip point of 0.64 V and the timers were held empty. Of 30 mismatch samples
+one powered up. In the whole channel the ``pulse`` bench of ``make crossings``
+read 3.10 mV/fC at that crossing. A copy twice as wide still left
+``core_good`` 5 mV under the trip point, and 2.5 times gave a margin of
+0.36 V with the release at 66.9 us. At four times (1.68 um) ``core_good``
+settles at 1.85 V at that crossing and the release comes at 53.6 us, and the
+releases at tt, ss_cold and ff_hot_rc_high move by less than 0.05 us
+(``signoff sim benches/records/records.toml core_good_mismatch --samples 0``
+on copies of the project). The copy only feeds the chain's own current once
+``core_good`` is high, so the idle power does not change.

@@ -54,3 +54,31 @@ def test_garbled_or_missing_input_fails(tmp_path):
 def test_mismatch_row_reads_its_sample_statistic():
     lines = spec_table.table_lines(rows(), spec_table.read_values(CASES / "spec_table_values.csv"))
     assert cells(lines, "Baseline sigma (mV)")[:4] == ["8.812", "8.812", "8.812", "at most 15 mV"]
+
+
+def test_several_conditions_at_a_corner_give_the_range(tmp_path):
+    text = (CASES / "spec_table_values.csv").read_text()
+    text = text.replace("gain,tt,53.42,mV/fC,extracted\n",
+                        "gain,tt ileak=0,53.42,mV/fC,extracted\ngain,tt ileak=1n,49.5,mV/fC,extracted\n")
+    (tmp_path / "values.csv").write_text(text)
+    lines = spec_table.table_lines(rows(), spec_table.read_values(tmp_path / "values.csv"))
+    assert cells(lines, "Conversion gain at the shaper peak (mV/fC)")[:3] == ["45.19", "49.5 to 53.42", "61.29"]
+
+
+def test_an_open_row_may_lack_figures_and_says_so(tmp_path):
+    text = (CASES / "spec_table_values.csv").read_text().replace("gain,ss_cold,46.16,mV/fC,extracted\n", "")
+    (tmp_path / "values.csv").write_text(text)
+    (tmp_path / "pending").write_text("channel:spec:gain  open for a test\nchannel:spec:power  other\n")
+    pending = spec_table.read_pending(tmp_path / "pending")
+    assert pending == {"gain", "power"}
+    lines = spec_table.table_lines(rows(), spec_table.read_values(tmp_path / "values.csv"), pending)
+    label = "Conversion gain at the shaper peak (mV/fC) (open, in signoff/pending)"
+    assert cells(lines, label)[2] == "61.29; no figure at ss_cold"
+    # The same gap in a row that is not open still fails
+    with pytest.raises(spec_table.TableError):
+        spec_table.table_lines(rows(), spec_table.read_values(tmp_path / "values.csv"), {"power"})
+
+
+def test_a_missing_pending_file_fails(tmp_path):
+    with pytest.raises(spec_table.TableError):
+        spec_table.read_pending(tmp_path / "absent")

@@ -34,7 +34,11 @@ def read_rows(limits_path, config_path):
 
 
 def read_values(path):
-    """Return {row: {corner: value}} from a signoff values.csv."""
+    """Return {row: {corner: [values]}} from a signoff values.csv.
+
+    A row run at several conditions (for example two leakages through at)
+    gives more than one value at a corner.
+    """
     values = {}
     try:
         with open(path, newline="") as handle:
@@ -49,10 +53,31 @@ def read_values(path):
                 if not math.isfinite(value):
                     raise TableError(f"{path}: {line['row']} at {line['where']} is not finite")
                 corner = line["where"].split()[0].rstrip(",")
-                values.setdefault(line["row"], {})[corner] = value
+                values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
     except OSError as error:
         raise TableError(f"cannot read {path}: {error}") from error
     return values
+
+
+def read_pending(path):
+    """Return the names of the channel rows that signoff/pending holds open."""
+    names = set()
+    try:
+        with open(path) as handle:
+            for line in handle:
+                key = line.split(maxsplit=1)[0] if line.strip() else ""
+                parts = key.split(":")
+                if len(parts) == 3 and parts[1] == "spec":
+                    names.add(parts[2])
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from error
+    return names
+
+
+def figure_text(figures):
+    if len(figures) == 1:
+        return f"{figures[0]:.4g}"
+    return f"{min(figures):.4g} to {max(figures):.4g}"
 
 
 def limit_text(row):
@@ -64,31 +89,41 @@ def limit_text(row):
     return f"at most {row['max']:g} {unit}".strip()
 
 
-def table_lines(rows, values):
-    """Return the rst list-table of Min, Typ and Max over the corners for every row."""
+def table_lines(rows, values, pending=frozenset()):
+    """Return the rst list-table of Min, Typ and Max over the corners for every row.
+
+    A row named in pending may lack figures; the table then says so.
+    """
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 9 9 9 14 25", "",
              "   * - Parameter", "     - Min", "     - Typ", "     - Max", "     - Limit",
              "     - View"]
     for row in rows:
-        found = values.get(row["name"])
-        if not found:
+        found = values.get(row["name"], {})
+        is_open = row["name"] in pending
+        if not found and not is_open:
             raise TableError(f"the run holds no figure for row {row['name']}")
         # Mismatch rows run at the typical corner alone
         expected = row.get("corners") or (("tt",) if "samples" in row else CORNERS)
         missing = [corner for corner in expected if corner not in found]
-        if missing:
+        if missing and not is_open:
             raise TableError(f"row {row['name']} has no figure at {', '.join(missing)}")
-        figures = [found[corner] for corner in expected]
+        figures = [value for corner in expected for value in found.get(corner, [])]
         typical = found.get("tt")
         label = row.get("about", row["name"])
         if row.get("unit"):
             label += f" ({row['unit']})"
         if row.get("stretch"):
             label += " (stretch, gates nothing)"
+        if is_open:
+            label += " (open, in signoff/pending)"
+        least = f"{min(figures):.4g}" if figures else "no figure in the run"
+        greatest = f"{max(figures):.4g}" if figures else ""
+        if figures and missing:
+            greatest += f"; no figure at {', '.join(missing)}"
         lines += [f"   * - {label}",
-                  f"     - {min(figures):.4g}",
-                  f"     - {typical:.4g}" if typical is not None else "     - ",
-                  f"     - {max(figures):.4g}",
+                  f"     - {least}",
+                  f"     - {figure_text(typical)}" if typical else "     - ",
+                  f"     - {greatest}",
                   f"     - {limit_text(row)}",
                   f"     - {VIEWS.get(row['name'], DEFAULT_VIEW)}"]
     return lines
@@ -99,11 +134,13 @@ def main():
     parser.add_argument("values", help="values.csv of a signoff run")
     parser.add_argument("--limits", default="signoff/channel.limits.toml")
     parser.add_argument("--config", default="signoff/channel.toml")
+    parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--run", required=True, help="words that name the run, for the header")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
     try:
-        lines = table_lines(read_rows(arguments.limits, arguments.config), read_values(arguments.values))
+        lines = table_lines(read_rows(arguments.limits, arguments.config), read_values(arguments.values),
+                            read_pending(arguments.pending))
     except TableError as error:
         print(f"spec_table: error: {error}", file=sys.stderr)
         return 1
