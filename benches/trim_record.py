@@ -9,6 +9,8 @@ import re
 import sys
 import textwrap
 
+from leakage_table import rst_table
+
 CORNERS = "tt,ss_cold,ss_cold_rc_low,ff_hot,ff_hot_rc_high"
 SEARCH_TEMPERATURE = 27.0
 TEMPERATURES = (0.0, 70.0)
@@ -98,6 +100,9 @@ def pulse_runs(folder, corners):
         corner = folder_corner(name, corners)
         if corner is None or not os.path.isdir(run):
             continue
+        # Skip the runs of the leakage-range rows, which set their own ileak
+        if "_ileak_" in name[len(corner):] + "_":
+            continue
         temperature, supply = read_conditions(os.path.join(run, "run.sp"))
         runs.append({"corner": corner, "temperature_c": temperature, "supply_v": supply,
                      "log": os.path.join(run, "run.log")})
@@ -186,15 +191,6 @@ def read_csv(path):
     if not rows:
         raise RecordError(f"{path}: no rows")
     return rows
-
-
-def rst_table(header, body):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *body)]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
-    lines.append(rule)
-    return "\n".join(lines) + "\n"
 
 
 def search_table(rows):

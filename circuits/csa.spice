@@ -43,8 +43,8 @@ xcf in fb sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xmf in vfb fb vss csa_reset_stack
 
 * Inject the test charge
-* 3.1 fF at tt, so 3000 e takes a 154 mV step on test_in and 30000 e fits
-* within 1.62 V. The capacitor lies in the Cf and C1 array.
+* About 3.5 fF with its wiring at tt, so 3000 e takes a step of about 137 mV
+* on test_in and 30000 e about 1.37 V. It lies in the Cf and C1 array.
 xcinj in test_in sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
 * Cancel the pole-zero

@@ -12,7 +12,7 @@ line.
 The signal path is a charge preamplifier, a pole-zero network and a CR-RC
 shaper. The preamplifier is a folded cascode with a wide low-Vt PMOS input and
 a 25 fF feedback capacitor Cf. A stack of two long NMOS devices (Mf) in weak
-inversion discharges Cf continuously and carries the detector leakage. Fifty-six
+inversion discharges Cf continuously and carries the detector leakage. Fifty
 copies of that stack (Mpz) and fifty copies of Cf (C1) pass the charge to the
 shaper as a current, so the long reset tail cancels and the shaper sees N times
 the detector current. The shaper is R1 and R2 of res_high_po around a
@@ -29,16 +29,16 @@ Pins
 =========== ========= ========================================================
 Pin         Direction Description
 =========== ========= ========================================================
-``in``      input     detector node, positive charge flows in; rests 0.11
-                      to 0.46 V below ``vdd``
-``out``     output    shaped pulse above a baseline 58 to 76 mV above the
-                      internal ``vref`` at 0.5 nA of leakage (0.94 V at tt);
-                      drives the next stage (0.5 pF)
+``in``      input     detector node, positive charge flows in; rests 0.10
+                      to 0.47 V below ``vdd_in``
+``out``     output    shaped pulse above a baseline that sits N I R2 above
+                      the internal ``vref`` (0.92 V at tt with 0.5 nA) and
+                      climbs with the leakage; drives the next stage (0.5 pF)
 ``tp0``     input     peaking trim, bit 0, static logic level
 ``tp1``     input     peaking trim, bit 1, static logic level
 ``test_in`` input     test charge, a voltage step on the bottom plate of the
-                      injection capacitor whose top plate is ``in``; rests at
-                      0 V
+                      injection capacitor C_inj whose top plate is ``in``;
+                      rests at 0 V
 ``vdd_in``  supply    input branch (M1 source and well, pedestal, kick) and
                       the pedestal gate reference, at the level of ``vdd``;
                       feed it from a quiet rail (see Supply rejection)
@@ -73,39 +73,45 @@ ratio R2/R1 and therefore the gain change little with the code.
 ==== ========= ============ ===== ==================== =====================
 Code ``tp1``   ``tp0``      Units Peaking at tt (us)   Gain at tt (mV/fC)
 ==== ========= ============ ===== ==================== =====================
-0    0         0            31    1.391                55.06
-1    0         1            22    1.041                53.41
-2    1         0            25    1.155                54.68
-3    1         1            16    0.807                51.90
+0    0         0            31    1.373                52.33
+1    0         1            22    1.053                51.15
+2    1         0            25    1.159                52.23
+3    1         1            16    0.836                49.84
 ==== ========= ============ ===== ==================== =====================
 
 The peaking times and gains per code come from the ``pulse`` bench at tt
-(extracted core) in the clean-clone ``.ci/run`` of 2026-12-23 that made the
-characteristics below.
+(extracted core), taken with the test charge as the trim search takes them, in
+the ``signoff run signoff/channel.toml`` on commit 423e2fc (2026-12-24) that
+made the characteristics below.
 
 Choose the code once per chip through ``test_in``. Step ``test_in`` by
 3000 e over the injection capacitor C_inj with an edge of about 20 ns, measure
-the peaking time at each code, and keep the code nearest 1.02 us. C_inj is
-3.13 fF at tt, 4.03 fF with high and 2.37 fF with low capacitors, so 3000 e
-takes a step of 154 mV at tt (119 to 202 mV over the corners). The sign-off
-benches do the same in ``benches/trim.spice``, with C_inj measured at the
-corner on a kit capacitor of the same size and the detector hit off, and then
-take the gain and peaking of every figure from a detector hit at the chosen
-code. At the five corners the test charge's gain and peaking lie within
-0.0021 % of the detector hit's (``pulse`` bench, ``test_charge_pct``, all
-three cells as schematics). The note Trim record gives the code chosen this
-way at 27 C and held at 0 and 70 C and 1.62 and 1.98 V. Its run at ff with
-high passives, 0 C and 1.98 V reads 4.4 mV/fC and 0.31 us, because the hit at
-60 us meets a channel that has not settled there. ``out`` rests at 1.93 V and
-``pz`` only 24 mV above ``fb`` (``function`` bench at that crossing), and the
-``startup`` bench there reads more than 100 us, all on the schematics.
+the peaking time at each code, and keep the code nearest 1.02 us. With the
+drawn core C_inj, its wiring to ``in`` included, is 3.52 fF at tt, 4.43 fF
+with high and 2.76 fF with low capacitors, so 3000 e takes a step of 136.5 mV
+at tt (108.4 to 174.0 mV over the corners). The sign-off benches do the same
+in ``benches/trim.spice``: they measure C_inj in the channel by one AC point
+at 1 MHz with ``in`` held at AC ground and the detector hit off, choose the
+code with the test charge, and then take the gain and peaking of every figure
+from a detector hit at the chosen code. At the five corners the test charge's
+gain and peaking lie within 0.61 to 0.89 % of the detector hit's (``pulse``
+bench, ``test_charge_pct``, extracted core, same run). The note Trim record
+(``make trim-record`` on commit 423e2fc) gives the code chosen this way at
+27 C at each corner. It is the code that a search with detector hits picks at
+5 of 5 corners. Held at 0 and 70 C and at 1.62 and 1.98 V, that code gives
+0.964 to 1.167 us of peaking and 43.68 to 60.83 mV/fC, with the test charge
+within 0.92 % of the detector hit in every run.
+
+A 30000 e test charge takes 1.37 V at tt and 1.74 V with low capacitors,
+so with low capacitors and a 1.62 V supply one step from 0 V reaches at most
+about 28000 e.
 
 The peaking does not depend on the size of the step, but the charge does.
-C_inj (1.1 by 1.1 um) is small enough for its edge to count. An AC run on
-single kit capacitors puts it 29 % above and 24 % below its typical value at
-the capacitor corners, against 18 % and 16 % for a Cf unit. A step sized for
-the typical C_inj therefore reads the gain up to 29 % high on a die with high
-capacitors. To calibrate the gain with ``test_in`` you need C_inj of the die,
+C_inj (1.1 by 1.1 um) is small enough for its edge to count. The in-channel
+measurement above puts it 26 % above and 22 % below its typical value at the
+capacitor corners, against 18 % and 16 % for a Cf unit on single kit
+capacitors. A step sized for the typical C_inj therefore reads the gain up to
+26 % high on a die with high capacitors. To calibrate the gain with ``test_in`` you need C_inj of the die,
 for example from a capacitor test structure. The ratio from pixel to pixel on
 one die holds to the MIM mismatch.
 
@@ -121,18 +127,23 @@ and Typ is tt. The preamplifier core is simulated as extracted (capacitance
 only) and the shaper and bias as schematics. The detector is 0.2 pF with
 0.5 nA of leakage, ``out`` drives 0.5 pF, and every bench that depends on the
 peaking runs the code that the trim search picks at its corner. The table
-is from the clean-clone ``.ci/run`` of 2026-12-23, whose ``values.csv``
-``doc/plots/spec_table.py`` turns into ``doc/spec_table.rst``.
+is from ``signoff run signoff/channel.toml`` on commit 423e2fc in the working
+tree on 2026-12-24, whose ``values.csv`` ``doc/plots/spec_table.py`` turns into
+``doc/spec_table.rst``. Rows that stand open in ``signoff/pending`` are marked
+so, with the corners where the run gave no figure.
 
 .. include:: spec_table.rst
 
 The trim search picked code 1 at tt, 3 at ss_cold, 2 at ff_hot, 0 at
 ss_cold_rc_low and 3 at ff_hot_rc_high. The power is judged at tt alone and
-the baseline sigma over 30 mismatch samples at tt, untrimmed. The restart row
+the baseline sigma over 30 mismatch samples at tt, untrimmed. Over the five
+corners the idle power of ``vdd`` and ``vdd_in`` together is 14.22 uW (Min,
+ss_cold), 17.04 uW (Typ, tt) and 22.05 uW (Max, ff_hot), from the
+``power_corners`` row of the same run. The restart row
 is the project's own, beside the specification's rows. The model row takes
 the larger of the peak errors of a 3000 e and a 30000 e hit. The model's own
-ENC at 0.5 nA lies 2.5 to 4.9 % below the transistors' at the five corners
-(122.8 e at tt).
+ENC at 0.5 nA lies 3.3 to 4.5 % below the transistors' at the five corners
+(125.7 e at tt).
 
 Power-up and restart
 --------------------
@@ -140,21 +151,28 @@ Power-up and restart
 Nothing needs to be sequenced. When ``vdd`` rises the reference starts
 through its start-up device, a power-on timer shorts every filtered bias line
 to its raw node until the raw nodes have settled, and a kick device lifts
-``in`` until the preamplifier loop takes over. The channel is then awake,
+``in`` until the preamplifier loop takes over. After the boost a weak
+pedestal of about 1 nA brings ``fb`` just below its level, so that the reset
+settles from below before the lines are released. The channel is then awake,
 which here means that the reference current is within 5 % and ``out`` within
-1 mV of their operating point (``fb`` within 5 mV for a restart). A 10 us
-supply ramp from zero gives an awake channel after the times in the table
-above. The timers re-arm when the supply or the reference drops, so after a
-dip the channel goes through the same sequence as after power-up. The lines
-also stay shorted while the supply is still rising, so a slow ramp is handled
-as well. A ramp over 1 ms at ss_cold gives an awake channel 1011.8 us after it
-starts (``make records``, schematic bias and shaper, extracted ``csa``).
+1 mV of their operating point, and ``fb`` within 5 mV. A 10 us supply ramp
+from zero gives an awake channel after the times in the table above. The
+timers re-arm when the supply or the reference drops, so after a dip the
+channel goes through the same sequence as after power-up. The lines also stay
+shorted while the supply is still rising, so a slow ramp is handled as well.
+A ramp over 1 ms at ss_cold gives an awake channel 1010.2 us after it starts,
+and after a 20 us dip to 1.0 V at ss_cold the channel is awake 36.4 us after
+the supply returns (benches ``ramp_1ms`` and ``dip_1v0`` of
+``benches/records/records.toml`` on commit 423e2fc, schematic bias and
+shaper, extracted ``csa``).
 
-Two cases at the crossings run outside CI are known to fall outside that
-behaviour, both at ff with high passives and 0 C. Start-up takes 54.2 us at
-1.98 V, and a restart at 1.62 V ends with ``fb`` 58 mV from its operating
-point. Both are listed in ``signoff/pending`` and described in the crossings
-note.
+With no detector leakage the channel wakes within 50 us at tt, ff_hot and
+ff_hot_rc_high, but at ss_cold and ss_cold_rc_low ``fb`` ends about 14 mV
+from its operating point, while ``out`` is within 1 mV.
+At the crossings run outside CI, at ff with high passives and 0 C, start-up
+at 1.98 V takes 55.8 us and a restart at 1.62 V 60.7 us (Crossings note). At
+that crossing 7 of 30 mismatch samples of the bias cell alone never release
+the hold. These cases are listed in ``signoff/pending``.
 
 Supply rejection
 ----------------
@@ -170,65 +188,71 @@ Transfer to ``out``     ``vdd`` (V/V)           ``vdd_in`` (V/V)
 ----------------------- ----------------------- -----------------------
 Corner                  Worst 10k   100k  1M    Worst 10k   100k  1M
 ======================= ===== ===== ===== ===== ===== ===== ===== =====
-tt                      0.288 0.032 0.235 0.094 20.6  1.95  17.0  5.51
-ss_cold                 0.201 0.031 0.182 0.068 18.3  2.19  16.8  4.12
-ff_hot                  0.387 0.033 0.273 0.142 23.0  1.70  16.3  7.58
-ss_cold_rc_low          0.345 0.035 0.227 0.147 23.7  1.58  15.4  8.98
-ff_hot_rc_high          0.232 0.034 0.221 0.058 17.8  2.36  17.0  3.34
+tt                      0.256 0.032 0.214 0.100 17.7  1.94  15.1  5.35
+ss_cold                 0.179 0.031 0.164 0.074 16.1  2.22  15.1  4.04
+ff_hot                  0.350 0.034 0.254 0.151 19.6  1.67  14.5  7.26
+ss_cold_rc_low          0.309 0.033 0.211 0.163 19.8  1.61  13.8  8.62
+ff_hot_rc_high          0.212 0.034 0.203 0.062 15.7  2.31  15.2  3.29
 ======================= ===== ===== ===== ===== ===== ===== ===== =====
 
 Worst is the largest magnitude from 1 kHz to 1 MHz, and the other columns are
-at 10 kHz, 100 kHz and 1 MHz. Both transfers peak near 180 kHz, in the
-shaper's band. The figures come from the ``supply`` bench, an AC analysis from
-the operating point of the channel at code 1 after it has been checked against
-the powered-up transient, with the detector on its fixed bias and all three
-cells as schematics. The codes change the worst ``vdd`` figure at tt by less
-than 2 % (0.285 to 0.292). A transient of 1 mV at 100 kHz on ``vdd`` at tt
-(record ``supply_100k``) gives 0.249 V/V against 0.235 from the AC analysis.
-The 6 % lies in the state of the bias cell's supply-rise sense, whose node
-still rests at 0.26 V 100 us after power-up while the operating point holds it
-at 0 V.
+at 10 kHz, 100 kHz and 1 MHz. Both transfers peak between 126 and 251 kHz
+(178 kHz at tt), in the shaper's band. The figures come from the ``supply``
+bench in the ``signoff run signoff/channel.toml`` on commit 423e2fc: an AC
+analysis from the operating point of the channel at the corner's code after
+it has been checked against the powered-up transient, with the detector on its
+fixed bias, the extracted core and the shaper and bias as schematics. A
+transient of 1 mV at 100 kHz on ``vdd`` at tt (record ``supply_100k``)
+gives 0.222 V/V against 0.214 V/V from the AC analysis at 100 kHz, with
+``vdd_in`` quiet (same commit, extracted core).
 
 Referred to the input with the gain at each corner's code, the rule is:
 
-- each microvolt of ripple on ``vdd_in`` near 180 kHz reads as 2.0 to 2.2 e
+- each microvolt of ripple on ``vdd_in`` near the peak reads as 2.0 to 2.3 e
   at ``out``, so keep ``vdd_in`` within 5 uV in the shaper's band to hold the
   pickup near 10 e, well below the ENC;
-- each millivolt on ``vdd`` near 180 kHz reads as 24 to 34 e.
+- each millivolt on ``vdd`` near the peak reads as 25 to 37 e.
+
+Decouple the detector's bias to ``vdd_in`` at the pixel rather than to
+ground, so that the bias and ``in`` move together.
 
 Leakage
 -------
 
-The reset carries the detector leakage, and the 56 Mpz stacks carry 52 to 55
-times that current through R2. The baseline of ``out`` therefore climbs by
-about 140 mV/nA at tt (about 110 mV/nA at ss_cold, where the trim picks the
-shortest code), and the reset's shot noise grows with it.
+The reset carries the detector leakage, and the 50 Mpz stacks carry nearly
+50 times that current through R2. The baseline of ``out`` therefore climbs by
+about 123 mV/nA at tt (about 100 mV/nA at ss_cold, where the trim picks the
+shortest code), and the reset's shot noise grows with it. From 0 to 1 nA the
+project rows hold at the five corners (at most 0.78 % of linearity, 43.19 to
+61.74 mV/fC of gain and at most 172.2 e of ENC at 1 nA, sign-off run of
+commit 423e2fc), except start-up with no leakage at ss_cold and
+ss_cold_rc_low, and the gain step between 3000 and 30000 e, which reaches
+2.24 % (see Characteristics).
 
 ======= ============ ============ ================ ================= =======
 Corner  Leakage (nA) out rest (V) 3000 e peak (mV) 30000 e peak (mV) ENC (e)
 ======= ============ ============ ================ ================= =======
-tt      0            0.870        25.27            253.4             62.0
-tt      0.5          0.939        25.67            267.6             127.6
-tt      1            1.009        26.34            271.3             165.7
-tt      3            1.285        27.18            256.9             265.5
-ss_cold 0            0.959        21.48            217.2             61.7
-ss_cold 0.5          1.015        22.19            231.3             123.1
-ss_cold 1            1.071        22.79            233.3             159.5
-ss_cold 3            1.294        22.40            186.4             259.4
+tt      0            0.862        24.46            248.3             75.4
+tt      0.5          0.923        24.78            252.3             130.9
+tt      1            0.985        25.11            252.6             166.2
+tt      3            1.231        25.42            248.2             262.3
+ss_cold 0            0.951        21.24            215.5             \-
+ss_cold 0.5          1.002        21.59            221.3             126.0
+ss_cold 1            1.052        21.94            222.4             159.5
+ss_cold 3            1.252        22.36            212.8             250.5
 ======= ============ ============ ================ ================= =======
 
-The table comes from ``make leakage`` on 2026-12-23 (extracted core, shaper
-and bias as schematics), which also ran 0.1 and 5 nA. It was run before the
-supply-rise sense was added to the bias cell. The sense is idle once the
-supply has settled, and it was not run again with it. The leakage note keeps
-the full table. At 3 nA the 30000 e peak is only 9.45 (tt) and 8.32
-(ss_cold) times the 3000 e peak, and at 5 nA the baseline sits within 0.2 V
-of ``vdd`` and the channel has lost its gain.
+The table comes from ``make leakage`` on commit 423e2fc (extracted core,
+shaper and bias as schematics), which also ran 0.1 and 5 nA. At ss_cold with
+no leakage the ``noise`` bench gives no ENC, because its operating point does
+not match the powered-up state (``fb`` about 14 mV away). The leakage note
+keeps the full table. At 3 nA the 30000 e peak is only 9.76 (tt) and 9.52
+(ss_cold) times the 3000 e peak, and at 5 nA at ss_cold the baseline sits
+within 10 mV of ``vdd`` and the channel has lost its gain.
 
 Figure ``doc/enc_leakage.png`` (script ``doc/plots/enc_leakage.py``) shows
 the model's ENC from 0.1 to 5 nA with the transistor points. Keep the leakage
-at or below 1 nA at 1.62 V, where both full scale and the ENC limit of 200 e
-hold at tt and ss_cold.
+at or below 1 nA at 1.62 V, where full scale and the ENC limit of 200 e hold.
 
 Behavioural model
 -----------------
@@ -263,6 +287,7 @@ Figures
 .. figure:: enc_leakage.png
 
    ENC against leakage at tt and ss_cold, model curve and transistor points.
+   A cross on the axis marks a run where the ``noise`` bench gave no ENC.
    Script ``doc/plots/enc_leakage.py``, from ``make leakage`` and
    ``make plots``.
 
@@ -275,8 +300,8 @@ Figures
 
    ``out``/``vdd`` and ``out``/``vdd_in`` against frequency at tt, code 1.
    Script ``doc/plots/supply.py``, from the ``supply`` bench run by
-   ``make plots``. The committed figure comes from a run with all three cells
-   as schematics.
+   ``make plots``, with the extracted core and the shaper and bias as
+   schematics.
 
 .. figure:: csa_layout.png
 

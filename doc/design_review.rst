@@ -24,7 +24,8 @@ figures are in the README.
      - serious
      - Current-limited kick into ``in`` while ``fold`` sits near ``vdd``, held
        about a microsecond after the loop takes over so that ``fb`` reaches
-       its rest level. Pedestal of about 30 pA from ``vped``.
+       its rest level. Pedestal of about 30 pA from ``vped``, since raised to
+       about 100 pA (finding 15).
      - Rows ``startup``, ``function_tt`` and ``function``. ``make leakage``
        powers the channel up at 0 and 0.1 nA at tt and ss_cold, and the
        3000 e hit at 60 us reads 25.27 and 25.19 mV at tt (leakage note).
@@ -168,18 +169,19 @@ run and the tail after a hit.
      - serious beyond the rows
      - The usable leakage range becomes a datasheet figure; a baseline
        holder is the first addition beyond the specification.
-     - ``make leakage``: at tt the 30000 e peak is 10.30, 9.45 and 6.56 times
-       the 3000 e peak at 1, 3 and 5 nA, so the datasheet gives 1 nA as the
-       range at 1.62 V.
+     - ``make leakage``: at tt the 30000 e peak is 10.06, 9.76 and 7.02 times
+       the 3000 e peak at 1, 3 and 5 nA (commit 423e2fc), so the datasheet
+       gives 1 nA as the range at 1.62 V.
    * - 13
      - Each Mpz unit carries 0.935 to 0.957 of the Mf current, so the
        pole-zero residue leaves an undershoot of 1.7 % at tt and 2.3 % at
        ff_hot.
      - moderate
      - 56 Mpz stacks against 50 C1 units (see the design failures for the
-       three attempts).
+       three attempts), since returned to 50 stacks by finding 17, which
+       traded the undershoot for a gain that holds over the leakage.
      - ``undershoot_pct`` printed by ``recovery`` at every corner: at most
-       0.20 % (ff_hot_rc_high) in the sign-off run of the README.
+       0.41 % (ff_hot_rc_high) in the sign-off run of the README.
    * - 14
      - ``linearity``, ``recovery`` and ``function`` always ran code 1.
      - moderate
@@ -219,7 +221,10 @@ specification's, and each runs at the five corners.
        re-centred reference (Design failures, section "Load in triode with
        no leakage").
      - Rows ``linearity_leakage_range`` and ``gain_leakage_range`` (0 and
-       1 nA).
+       1 nA), met at the five corners on commit 423e2fc: at most 0.78 %
+       (ss_cold_rc_low, 1 nA, after the OTA load was widened; Design
+       failures, section "Output stage compressing at a high baseline") and
+       43.19 to 61.74 mV/fC.
    * - 16
      - The beta multiplier sets every branch as about 1/R squared, so tt with
        low passives drew 26.7 uW against 22 uW, and the datasheet's power
@@ -227,9 +232,10 @@ specification's, and each runs at the five corners.
      - serious
      - The reference resistor went from 195 to 226 kOhm, which lowers every
        branch by about a quarter, and the timers were re-scaled with it.
-     - Row ``power`` at tt and the printed row ``power_corners`` at every
-       corner; ``make crossings`` runs ``power`` at tt with low and high
-       passives.
+     - Row ``power`` at tt (17.04 uW on commit 423e2fc) and the stretch row
+       ``power_corners`` at every corner (14.22 to 22.05 uW, ff_hot just
+       over 22 uW); ``make crossings`` runs ``power`` at tt with low and
+       high passives (Crossings).
    * - 17
      - 56 Mpz stacks against 50 C1 units pass the shaper part of the reset
        current, so the gain follows the leakage (+4.3 % from 0 to 1 nA) and
@@ -241,15 +247,22 @@ specification's, and each runs at the five corners.
        hit size and leakage with 50 Mpz stacks").
      - Rows ``gain_vs_charge`` (0.5 nA), ``gain_vs_charge_leakage_range``
        (0 and 1 nA) and ``gain_leakage_range``; ``undershoot_pct`` printed
-       by ``recovery``.
+       by ``recovery``. The two gain-step rows miss (1.12 to 2.50 % and
+       0.19 to 2.24 % on commit 423e2fc) and stand in ``signoff/pending``
+       after three recorded attempts.
    * - 18
      - With no leakage only the 30 pA pedestal moved ``fb`` after the boost,
        and the channel did not settle within the start-up window.
      - moderate
-     - Pedestal of about 100 pA and the boost sequence of the bias cell
-       (Design failures).
+     - Pedestal of about 100 pA, and a settling pedestal of about 1 nA after
+       the boost that brings ``fb`` down before the hold ends (Design
+       failures, section "fb left above its level after the boost").
      - Rows ``startup_no_leakage`` and ``restart_no_leakage`` at 0 nA over a
-       300 us window.
+       300 us window: met at tt, ff_hot and ff_hot_rc_high (at most 49.5 us
+       on commit 423e2fc), missed at ss_cold and ss_cold_rc_low, and in
+       ``signoff/pending`` after three recorded attempts. The ``noise``
+       bench's check of its operating point against the powered-up state,
+       which found the fault at 0.5 nA, holds at every corner.
    * - 19
      - No test-charge input, so the trim that the datasheet describes could
        not be done on a chip.
@@ -257,7 +270,8 @@ specification's, and each runs at the five corners.
      - Pin ``test_in`` and a 1.1 um MIM injection capacitor on ``in`` in the
        Cf and C1 array. The trim search in ``benches/trim.spice`` runs
        through it.
-     - Row ``test_charge``; the trim record (``make trim-record``).
+     - Row ``test_charge`` (0.61 to 0.89 % on commit 423e2fc, with C_inj
+       measured in the channel); the trim record (``make trim-record``).
    * - 20
      - ``in`` follows the supply of M1, so 1 mV on ``vdd`` at 100 kHz read as
        0.6 MIP (``out``/``vdd`` of 15.5 at tt).
@@ -266,11 +280,12 @@ specification's, and each runs at the five corners.
        the pedestal's gate reference. The datasheet gives the rule for
        ``vdd_in``.
      - Row ``supply_rejection`` (largest ``out``/``vdd`` from 1 kHz to
-       1 MHz); the datasheet's figure of ``out``/``vdd`` and
-       ``out``/``vdd_in``.
+       1 MHz, 0.18 to 0.35 on commit 423e2fc); the datasheet's figure of
+       ``out``/``vdd`` and ``out``/``vdd_in``; the transient record
+       ``supply_100k``.
    * - 21
      - The shaper's phase margin came from voltage injection alone.
      - minor
      - Tian's double injection at the break between ``sum`` and ``inn``, as
        for the preamplifier.
-     - Row ``shaper_phase_margin``.
+     - Row ``shaper_phase_margin`` (89.1 to 93.1 degrees on commit 423e2fc).

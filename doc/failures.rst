@@ -515,3 +515,18 @@ releases at tt, ss_cold and ff_hot_rc_high move by less than 0.05 us
 (``signoff sim benches/records/records.toml core_good_mismatch --samples 0``
 on copies of the project). The copy only feeds the chain's own current once
 ``core_good`` is high, so the idle power does not change.
+
+With mismatch the wider copy is not enough. The record's 30 samples at that
+crossing (``signoff sim benches/records/records.toml core_good_mismatch
+--corner ff_cold_rc_high_1v98 --samples 30``, runs in
+``build/records/core_good_mismatch``) left 7 samples with ``core_good``
+settled near the trip point of the re-arm inverter, where it holds the timers
+partly empty, and the lowest margin was -0.63 V. In a copy of a failing
+sample that wrote the sequence nodes, ``core_good`` sits at about 0.65 V with
+``rearm`` between the rails and ``timer_a`` stuck near 0.25 V, and even the
+sample without mismatch sits at 0.75 to 0.8 V until ``timer_a`` passes about
+0.9 V. The cause of that low level during the boost was not traced. Moving
+the trip point with the re-arm inverter's NMOS, on a copy of the project,
+gave 15 failing samples at 0.72 V (0.42/4 um) and 4 at 0.58 V (4/0.5 um), so
+neither was kept. The record stands in ``signoff/pending`` after these three
+attempts.

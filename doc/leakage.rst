@@ -54,33 +54,31 @@ and only the pedestal flows through Mf.
 Results
 -------
 
-The table was made by ``make leakage`` on 2026-12-23. Every run simulates the
-drawn ``csa`` core as extracted by Magic (capacitance only) with the shaper and
-the bias cell as schematics, which is what ``signoff sim`` does in this
-project. ``signoff sim`` reports its rows as "on the schematic", while the
-``cells.spice`` of every run holds the ``csa`` as extracted by Magic.
+The tables were made by ``make leakage`` on commit 423e2fc on 2026-12-24.
+Every run simulates the drawn ``csa`` core as extracted by Magic
+(capacitance only) with the shaper and the bias cell as schematics, which is
+what ``signoff sim`` does in this project. ``signoff sim`` reports its rows
+as "on the schematic", while the ``cells.spice`` of every run holds the
+``csa`` as extracted by Magic. ``benches/leakage_table.py`` wrote the first
+table to ``build/leakage/table.rst`` and the model's to
+``build/leakage/model_table.rst``.
 
-These runs and the model's sweep below were made before the supply-rise sense
-was added to the bias cell (Design failures, section "Supply-rise sense for
-the slow ramp"). The sense is idle once the supply has settled, and the sweep
-was not run again with it.
-
-======= ============ ============ ================ ================= ========== ============== =======
+======= ============ ============ ================ ================= ========== ============== ====================================================================
 Corner  Leakage (nA) out rest (V) 3000 e peak (mV) 30000 e peak (mV) Peak ratio Undershoot (%) ENC (e)
-======= ============ ============ ================ ================= ========== ============== =======
-tt      0            0.8703       25.27            253.36            10.026     -0.330         62.0
-tt      0.1          0.8839       25.19            258.94            10.279     -0.207         82.1
-tt      0.5          0.9394       25.67            267.62            10.425     -0.031         127.6
-tt      1            1.0089       26.34            271.31            10.298     -0.022         165.7
-tt      3            1.2850       27.18            256.86            9.451      -0.022         265.5
-tt      5            1.6309       15.96            104.68            6.560      -0.345         405.9
-ss_cold 0            0.9587       21.48            217.18            10.111     -0.197         61.7
-ss_cold 0.1          0.9697       21.66            222.85            10.290     -0.272         80.2
-ss_cold 0.5          1.0146       22.19            231.25            10.423     -0.030         123.1
-ss_cold 1            1.0711       22.79            233.29            10.235     -0.016         159.5
-ss_cold 3            1.2944       22.40            186.40            8.323      -0.020         259.4
-ss_cold 5            1.6013       0.24             0.90              3.714      -0.023         1074.9
-======= ============ ============ ================ ================= ========== ============== =======
+======= ============ ============ ================ ================= ========== ============== ====================================================================
+tt      0            0.8620       24.46            248.27            10.149     0.071          75.4
+tt      0.1          0.8741       24.46            250.07            10.223     0.099          90.7
+tt      0.5          0.9233       24.78            252.25            10.181     0.077          130.9
+tt      1            0.9851       25.11            252.56            10.057     -0.005         166.2
+tt      3            1.2310       25.42            248.18            9.763      -0.016         262.3
+tt      5            1.5580       23.76            166.84            7.021      -0.024         362.5
+ss_cold 0            0.9509       21.24            215.50            10.144     -0.057         not printed: operating point of fb differs from the powered-up state
+ss_cold 0.1          0.9616       21.26            217.77            10.245     -0.042         not printed: operating point of fb differs from the powered-up state
+ss_cold 0.5          1.0021       21.59            221.26            10.250     -0.026         126.0
+ss_cold 1            1.0521       21.94            222.39            10.135     -0.030         159.5
+ss_cold 3            1.2518       22.36            212.81            9.519      -0.032         250.5
+ss_cold 5            1.6104       0.07             0.40              5.484      0.534          2988.0
+======= ============ ============ ================ ================= ========== ============== ====================================================================
 
 The columns are the figures that the benches print:
 
@@ -96,16 +94,17 @@ ENC                 noise     ``enc_e``, ``.noise`` at the trimmed code
 =================== ========= =========================================================
 
 A negative undershoot means that ``out`` stays above its rest level after the
-hit, so there is no undershoot. The noise bench printed ``enc_e`` at every
-point, because its operating point agreed with the powered-up transient
-within 1 mV on ``out`` and 5 mV on ``fb`` everywhere. At 0.5 nA and tt the
-ENC equals the tt figure of the sign-off run (127.6 e), listed under Results
-in the project overview.
+hit, so there is no undershoot. The noise bench prints ``enc_e`` only where
+its operating point agrees with the powered-up transient within 1 mV on
+``out`` and 5 mV on ``fb``. At ss_cold with 0 and 0.1 nA it does not, because
+the slow reset leaves ``fb`` about 14 mV from its operating point after
+power-up (Design failures, section "fb left above its level after the
+boost"), so no ENC is given there. At 0.5 nA the ENC equals the figure of the
+sign-off run in the project overview (130.9 e at tt, 126.0 e at ss_cold).
 
-Over 0 to 3 nA the rest level climbs by 138 mV/nA at tt (code 1, 22 units
-of R2) and by 112 mV/nA at ss_cold (code 3, 16 units on the high resistor
-corner). From 3 to 5 nA it climbs faster at tt, because the trim search moves
-to code 2.
+Over 0 to 3 nA the rest level climbs by 123 mV/nA at tt (code 1, 22 units of
+R2) and by 100 mV/nA at ss_cold (code 3, 16 units on the high resistor
+corner). At 5 nA the trim search moves to code 2 at tt and code 0 at ss_cold.
 
 The figures below come from the same ``function`` runs and show which margin
 runs out. The code is the one that the trim search picked, and the two last
@@ -114,60 +113,38 @@ columns are taken during the 30000 e hit.
 ======= ============ ==== =========== ================ =================
 Corner  Leakage (nA) Code pz rest (V) out maximum (V)  pz - fb minimum (V)
 ======= ============ ==== =========== ================ =================
-tt      1            1    0.826       1.280            0.259
-tt      3            1    0.753       1.542            0.162
-tt      5            2    0.639       1.736            0.048
-ss_cold 1            3    0.922       1.304            0.342
-ss_cold 3            3    0.860       1.481            0.259
-ss_cold 5            2    0.577       1.602            0.011
+tt      1            1    0.813       1.238            0.265
+tt      3            1    0.747       1.479            0.177
+tt      5            2    0.659       1.725            0.080
+ss_cold 1            3    0.912       1.275            0.348
+ss_cold 3            3    0.857       1.465            0.275
+ss_cold 5            0    0.549       1.611            0.005
 ======= ============ ==== =========== ================ =================
 
 Usable range
 ~~~~~~~~~~~~
 
-The 30000 e hit is taken to fit while its peak is at least 9.9 times the
-3000 e peak, which is 99 % of the ideal ratio and is read from the 1 %
-linearity row. The ``linearity`` bench itself was not run over the leakage.
-By that criterion full scale fits from 0 to 1 nA at both corners. At 3 nA the
-ratio is 9.451 at tt and 8.323 at ss_cold, so the limit lies between 1 and
-3 nA, which the points run do not resolve further. At ss_cold and 3 nA ``out``
-reaches 1.481 V with a 1.62 V supply while ``pz`` - ``fb`` keeps 0.259 V, so
-the output headroom is what runs out there.
+Every project row over the leakage holds from 0 to 1 nA at the five corners
+(``linearity_leakage_range``, ``gain_leakage_range`` and
+``enc_leakage_range`` in ``signoff/channel.toml``), except the start-up with
+no leakage at ss_cold and ss_cold_rc_low. Beyond 1 nA the sweep above takes
+the 30000 e hit to fit while its peak is at least 9.9 times the 3000 e peak,
+99 % of the ideal ratio. At 3 nA the ratio is 9.763 at tt and 9.519 at
+ss_cold, so by that criterion full scale is lost between 1 and 3 nA at both
+corners. At ss_cold and 3 nA ``out`` reaches 1.465 V with a 1.62 V supply
+while ``pz`` - ``fb`` keeps 0.275 V, so the output headroom is what runs out
+there.
 
-ENC stays within the specification's 200 e from 0 to 1 nA at both corners
-(165.7 e at tt and 159.5 e at ss_cold at 1 nA). At 3 nA it is 265.5 e and
-259.4 e, so this limit also lies between 1 and 3 nA.
+ENC stays within the specification's 200 e to 1 nA at both corners (166.2 e
+at tt and 159.5 e at ss_cold). At 3 nA it is 262.3 e and 250.5 e, so this
+limit lies between 1 and 3 nA.
 
-At 5 nA the channel no longer works as an amplifier. ``out`` rests at 1.631 V
-at tt (1.8 V supply) and at 1.601 V at ss_cold (1.62 V supply), and
-``pz`` - ``fb`` falls to 0.048 V and 0.011 V during the large hit. The trim
-search picks code 2 at both corners, and at ss_cold the 3000 e peak is
-0.24 mV, so the ENC of 1074.9 e there only shows that the gain is gone. The
-``function`` row (19.2 to 33.6 mV) is missed at 5 nA at both corners, and the
-``enc`` row at 3 and 5 nA.
-
-Against the first cut
-~~~~~~~~~~~~~~~~~~~~~
-
-The first cut of the channel was recorded at tt with the ENC below and a
-30000 e peak of 9.16 times the 3000 e peak at 5 nA. They are quoted as the
-first cut's figures. The runs that made them are not part of this sweep, and
-whether they simulated a schematic or an extracted netlist is not recorded
-with them.
-
-============ =================== ================
-Leakage (nA) First cut ENC (e)   This run ENC (e)
-============ =================== ================
-0.1          76                  82.1
-0.5          117                 127.6
-1            151                 165.7
-3            255                 265.5
-5            330                 405.9
-============ =================== ================
-
-Up to 3 nA the present channel is 4 to 10 % noisier than the first cut. At
-5 nA it is 23 % noisier, and its peak ratio of 6.560 against the first cut's
-9.16 shows that it loses full scale where the first cut still kept most of it.
+At 5 nA the channel no longer works as an amplifier at ss_cold. ``out`` rests
+at 1.610 V with a 1.62 V supply, ``pz`` - ``fb`` falls to 0.005 V during the
+large hit, and the 3000 e peak is 0.07 mV, so the ENC of 2988 e there only
+shows that the gain is gone. At tt the 30000 e peak is 7.02 times the 3000 e
+peak. The ``function`` row (19.2 to 33.6 mV) is missed at 5 nA at ss_cold,
+and the ``enc`` row at 3 and 5 nA at both corners.
 
 Model against leakage
 ---------------------
@@ -177,37 +154,34 @@ Verilog-A model at eleven leakages with only its ``ileak`` parameter changed.
 The model finds its own reset current, ``fb`` level and rest level of ``out``
 at each leakage from the weak-inversion law of Mf, and its ``.noise`` gives
 the ENC with the shaping of the code that the trim search picked at 0.5 nA.
-The model columns come from the same command that ``make leakage`` runs
+The model columns come from the same ``make leakage``
 (``signoff sim signoff/channel.toml model --corner tt,ss_cold``, runs in
-``build/leakage/model``), run again on 2026-12-23 after the model's series
-noise fit was changed, while the transistor columns above are from the first
-``make leakage`` of that day, with the extracted ``csa`` and the shaper and
-bias as schematics in the characterisation.
+``build/leakage/model``).
 
-============ ========== =============== =============== ====================
-Leakage (nA) tt ENC (e) tt out rest (V) ss_cold ENC (e) ss_cold out rest (V)
-============ ========== =============== =============== ====================
-0.1          73.9       0.8839          72.0            0.9700
-0.2          88.7       0.8979          85.8            0.9813
-0.3          101.4      0.9118          97.8            0.9927
-0.5          122.8      0.9397          118.2           1.0154
-0.7          140.6      0.9676          135.3           1.0381
-1            163.4      1.0095          157.3           1.0723
-1.5          195.1      1.0793          187.6           1.1291
-2            221.9      1.1490          213.3           1.1857
-3            267.0      1.2883          256.4           1.2974
-4            305.5      1.4271          293.0           1.4060
-5            339.9      1.5651          325.8           1.5101
-============ ========== =============== =============== ====================
+===== ============ ========== =============== =============== ====================
+Tag   Leakage (nA) tt ENC (e) tt out rest (V) ss_cold ENC (e) ss_cold out rest (V)
+===== ============ ========== =============== =============== ====================
+0p1na 0.1          81.3       0.8738          78.9            0.9617
+0p2na 0.2          94.7       0.8862          91.5            0.9718
+0p3na 0.3          106.2      0.8986          102.4           0.9818
+0p5na 0.5          125.7      0.9234          121.1           1.0020
+0p7na 0.7          142.3      0.9482          137.0           1.0222
+1na   1            163.9      0.9854          157.6           1.0524
+1p5na 1.5          194.3      1.0474          186.6           1.1029
+2na   2            220.3      1.1095          211.3           1.1534
+3na   3            264.9      1.2336          253.3           1.2541
+4na   4            303.4      1.3575          289.3           1.3544
+5na   5            338.1      1.4810          321.6           1.4541
+===== ============ ========== =============== =============== ====================
 
 Where the transistor channel still works, the model follows it. At 0.1 to
-3 nA the model's ENC lies within 11 % of the transistor points (73.9 against
-82.1 e at 0.1 nA, 163.4 against 165.7 e at 1 nA, 267.0 against 265.5 e at
-3 nA, all at tt), and its rest level of ``out`` within 4 mV. By the model the
+3 nA the model's ENC lies within 11 % of the transistor points (81.3 against
+90.7 e at 0.1 nA, 163.9 against 166.2 e at 1 nA, 264.9 against 262.3 e at
+3 nA, all at tt), and its rest level of ``out`` within 3 mV. By the model the
 ENC reaches the specification's 200 e between 1.5 and 2 nA at both corners.
-The model's output has no supply rail, so it keeps its gain
-at 5 nA, where the transistor channel has lost it. Read the model's curve as
-the channel's noise only while ``out`` at rest plus a full-scale pulse stays
+The model's output has no supply rail, so it keeps its gain at 5 nA, where
+the transistor channel has lost it at ss_cold. Read the model's curve as the
+channel's noise only while ``out`` at rest plus a full-scale pulse stays
 below ``vdd`` - 0.15 V, which by the transistor points holds to 1 nA at
 1.62 V.
 

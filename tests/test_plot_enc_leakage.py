@@ -43,7 +43,8 @@ def run(root, out):
 
 def test_known_points(tmp_path):
     write_case(tmp_path)
-    points = enc_leakage.transistor_points(str(tmp_path), ["tt", "ss_cold"], LEAKAGES)
+    points, declined = enc_leakage.transistor_points(str(tmp_path), ["tt", "ss_cold"], LEAKAGES)
+    assert declined == {"tt": [], "ss_cold": []}
     assert points["tt"] == [(pytest.approx(0.1), 80.0), (pytest.approx(0.5), 125.0), (pytest.approx(1.0), 165.0),
                             (pytest.approx(3.0), 265.0), (pytest.approx(5.0), 400.0)]
     assert [enc for _, enc in points["ss_cold"]] == [78.0, 120.0, 160.0, 258.0, 1075.0]
@@ -98,10 +99,24 @@ def test_missing_model_line_fails(tmp_path):
     assert "missing model_enc_e_1p5na" in result.stderr
 
 
-def test_operating_point_message_fails(tmp_path):
+def test_operating_point_message_is_marked(tmp_path):
     root = write_case(tmp_path / "runs")
     log = root / "noise" / "spec" / "noise" / "tt_ileak_5n" / "run.log"
     log.write_text("code = 2\noperating point of noise differs from the powered-up state\n")
     result = run(root, tmp_path / "enc_leakage.png")
+    assert result.returncode == 0, result.stderr
+    assert "tt at 5 nA: no enc_e" in result.stdout
+    assert "drawn as a cross" in result.stdout
+    assert (tmp_path / "enc_leakage.png").stat().st_size > 0
+    points, declined = enc_leakage.transistor_points(str(root), ("tt",), LEAKAGES)
+    assert 5.0 not in [leakage for leakage, _ in points["tt"]]
+    assert [leakage for leakage, _ in declined["tt"]] == [5.0]
+
+
+def test_log_with_neither_enc_nor_message_fails(tmp_path):
+    root = write_case(tmp_path / "runs")
+    log = root / "noise" / "spec" / "noise" / "tt_ileak_5n" / "run.log"
+    log.write_text("code = 2\n")
+    result = run(root, tmp_path / "enc_leakage.png")
     assert result.returncode != 0
-    assert "holds no enc_e" in result.stderr
+    assert not (tmp_path / "enc_leakage.png").exists()

@@ -184,3 +184,16 @@ def test_deck_without_conditions_fails(tmp_path):
     deck.write_text("* some other deck\n" + text)
     with pytest.raises(trim_record.RecordError, match="not a deck that signoff wrote"):
         trim_record.record_rows(str(tmp_path), ["tt"])
+
+
+def test_runs_at_other_leakages_are_skipped(tmp_path):
+    write_runs(tmp_path)
+    parent = tmp_path / "search_test" / "spec" / "pulse"
+    own = parent / "ss_cold_temp_27.0"
+    other = parent / "ss_cold_ileak_1n_temp_27.0"
+    other.mkdir()
+    (other / "run.sp").write_text((own / "run.sp").read_text())
+    (other / "run.log").write_text((own / "run.log").read_text().replace("code = 3", "code = 0"))
+    result = run("code", tmp_path / "search_test", "ss_cold")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "3"

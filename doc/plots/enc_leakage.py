@@ -22,10 +22,16 @@ Y_CAP_E = 500.0
 
 
 def transistor_points(root, corners, leakages):
-    """Return {corner: [(leakage_na, enc_e)]} from the noise runs, without the 0 nA point."""
+    """Return {corner: [(leakage_na, enc_e)]} from the noise runs, without the 0 nA point.
+
+    A run whose bench declined the ENC because its operating point did not
+    match the powered-up state gives (leakage_na, message) in the second dict.
+    """
     points = {}
+    declined = {}
     for corner in corners:
         points[corner] = []
+        declined[corner] = []
         for leakage in leakages:
             if leakage <= 0:
                 report(SCRIPT, f"leaving out {corner} at 0 nA, which a log axis cannot show")
@@ -38,9 +44,12 @@ def transistor_points(root, corners, leakages):
             except leakage_table.LogError as error:
                 raise PlotError(str(error)) from None
             if isinstance(enc, str):
-                raise PlotError(f"{path} holds no enc_e, the bench printed: {enc}")
+                report(SCRIPT, f"{corner} at {leakage * 1e9:g} nA: no enc_e, the bench printed: {enc}; "
+                               f"drawn as a cross on the axis")
+                declined[corner].append((leakage * 1e9, enc))
+                continue
             points[corner].append((leakage * 1e9, enc))
-    return points
+    return points, declined
 
 
 def model_curve(folder, corner):
@@ -60,7 +69,7 @@ def model_curve(folder, corner):
     return curve
 
 
-def draw(points, curves, corners, out_path):
+def draw(points, curves, corners, out_path, declined=None):
     figure, axis = new_figure()
     values = [enc for corner in corners for _, enc in points[corner] + curves[corner]] + [LIMIT_E]
     top = min(Y_CAP_E, 1.1 * max(values))
@@ -69,6 +78,8 @@ def draw(points, curves, corners, out_path):
         leakage, enc = zip(*curves[corner])
         axis.plot(leakage, enc, "-", color=colour, linewidth=1.5, label=f"{corner}, Verilog-A model")
         shown = [(leakage, enc) for leakage, enc in points[corner] if enc <= top]
+        if not shown:
+            raise PlotError(f"no transistor point of {corner} to draw")
         axis.plot(*zip(*shown), MARKERS.get(corner, "^"), color=colour, markersize=7, linestyle="none",
                   clip_on=False, label=f"{corner}, transistors (extracted csa, schematic shaper and bias)")
 
@@ -80,6 +91,14 @@ def draw(points, curves, corners, out_path):
                 axis.plot(leakage, top, "^", color=colour, markersize=8, clip_on=False)
                 axis.annotate(f"{enc:.0f} e", (leakage, top), xytext=(-6, -4), textcoords="offset points",
                               ha="right", va="top", color=colour, fontsize=9)
+    # Mark the leakages where the bench gave no ENC
+    marked = False
+    for corner in corners:
+        for leakage, _ in (declined or {}).get(corner, []):
+            label = None if marked else "no ENC: operating point differs from the powered-up state"
+            axis.plot(leakage, 0, "x", color=COLOURS.get(corner, "grey"), markersize=9, mew=2,
+                      clip_on=False, linestyle="none", label=label)
+            marked = True
     axis.axhline(LIMIT_E, color="tab:red", linestyle="--", linewidth=1.2, label=f"specification limit, {LIMIT_E:g} e")
 
     axis.set_xscale("log")
@@ -105,7 +124,7 @@ def main(argv):
     # Read every run before drawing
     try:
         leakages = [leakage_table.amperes(text) for text in leakage_table.LEAKAGES.split(",")]
-        points = transistor_points(args.folder, CORNERS, leakages)
+        points, declined = transistor_points(args.folder, CORNERS, leakages)
         model_folder = os.path.join(args.folder, "model", "spec", "model")
         curves = {corner: model_curve(model_folder, corner) for corner in CORNERS}
     except (PlotError, leakage_table.LogError) as error:
@@ -114,7 +133,7 @@ def main(argv):
     for corner in CORNERS:
         shown = ", ".join(f"{leakage:g} nA {enc:.1f} e" for leakage, enc in points[corner])
         report(SCRIPT, f"{corner} transistors: {shown}")
-    draw(points, curves, CORNERS, args.out)
+    draw(points, curves, CORNERS, args.out, declined)
     return 0
 
 
