@@ -117,6 +117,8 @@ xc2 sum out sky130_fd_pr__cap_mim_m3_1 w=12.0 l=12.0
 xtail tail vota vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xin out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xref mirror vref tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The loads are wide for a low Vdsat, so that out keeps its swing on the
+* baseline that the leakage raises at ss, 1.62 V, low passives.
 xload mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xout out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

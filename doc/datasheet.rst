@@ -167,8 +167,9 @@ the supply returns (benches ``ramp_1ms`` and ``dip_1v0`` of
 shaper, extracted ``csa``).
 
 With no detector leakage the channel wakes within 50 us at tt, ff_hot and
-ff_hot_rc_high, but at ss_cold and ss_cold_rc_low ``fb`` ends about 14 mV
-from its operating point, while ``out`` is within 1 mV.
+ff_hot_rc_high. At ss_cold and ss_cold_rc_low it does not settle within
+300 us: at the end of that window ``fb`` is still 8.3 and 8.5 mV and ``out``
+1.2 and 1.4 mV from their operating points (``startup`` bench, same run).
 At the crossings run outside CI, at ff with high passives and 0 C, start-up
 at 1.98 V takes 55.8 us and a restart at 1.62 V 60.7 us (Crossings note). At
 that crossing 7 of 30 mismatch samples of the bias cell alone never release
@@ -213,9 +214,6 @@ Referred to the input with the gain at each corner's code, the rule is:
   pickup near 10 e, well below the ENC;
 - each millivolt on ``vdd`` near the peak reads as 25 to 37 e.
 
-Decouple the detector's bias to ``vdd_in`` at the pixel rather than to
-ground, so that the bias and ``in`` move together.
-
 Leakage
 -------
 
@@ -245,7 +243,8 @@ ss_cold 3            1.252        22.36            212.8             250.5
 The table comes from ``make leakage`` on commit 423e2fc (extracted core,
 shaper and bias as schematics), which also ran 0.1 and 5 nA. At ss_cold with
 no leakage the ``noise`` bench gives no ENC, because its operating point does
-not match the powered-up state (``fb`` about 14 mV away). The leakage note
+not match the powered-up state (``fb`` 5.9 mV away at 60 us, against the
+bench's 5 mV). The leakage note
 keeps the full table. At 3 nA the 30000 e peak is only 9.76 (tt) and 9.52
 (ss_cold) times the 3000 e peak, and at 5 nA at ss_cold the baseline sits
 within 10 mV of ``vdd`` and the channel has lost its gain.

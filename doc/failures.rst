@@ -453,8 +453,8 @@ pedestal (about 1 nA) that stays on after the boost until ``timer_b`` reaches
 the trip point of a wide low-Vt device against 20 nA, about two thirds of the
 way to the hold. It brings ``fb`` down at about 50 mV/us to some 50 mV below
 its level without overloading the follower, and ``fb`` then rises to its
-level at the reset's rate before the hold ends. In the scratch deck ``fb`` at
-60 us then lay within 0.5 mV (ss_cold, code 3, 0.5 nA), 0.3 mV (tt, code 1)
+level at the reset's rate before the hold ends. In the scratch deck (detector
+40 um, hold timer not yet shortened) ``fb`` at 60 us then lay within 0.5 mV (ss_cold, code 3, 0.5 nA), 0.3 mV (tt, code 1)
 and 0.1 mV (ff_hot_rc_high, code 3) of the operating point, against 38 mV at
 ss_cold before. The detector's width sets where the pedestal ends: at 20 um
 the ``startup`` bench read 100 us at ss_cold_rc_low, at 80 um 53.1 us at
@@ -466,14 +466,18 @@ specification.
 
 With no leakage at ss_cold the pedestal ends while ``fb`` is still coming
 down, and ``fb`` rises through the rest of the hold at the slow reset's rate
-(about 8 us per e-fold at 100 pA). It ends 14 mV above its operating point,
-against 33 mV below before, so ``startup_no_leakage`` and
-``restart_no_leakage`` still miss at ss_cold and ss_cold_rc_low.
+(about 8 us per e-fold at 100 pA). In the scratch deck at code 3 it ended
+14 mV above its operating point, against 33 mV below before. In the
+``startup`` bench of commit 423e2fc (code 1, printed by a copy of the run's
+deck) ``fb`` is still 8.3 mV (ss_cold) and 8.5 mV (ss_cold_rc_low) and
+``out`` 1.2 and 1.4 mV from their operating points at 300 us, so
+``startup_no_leakage`` and ``restart_no_leakage`` still miss there.
 
 A third attempt kept the pedestal and made the ``vfb`` filter capacitor
 1.0 pF and 1.5 pF instead of 0.5 pF, so that the reset gates carry less of
 the late rise of ``fb`` onto it. In the scratch deck with no leakage ``fb``
-then ended 7.2 and 6.6 mV above its operating point at ss_cold (code 3) and
+then ended 7.2 and 6.6 mV above its operating point at ss_cold (code 3,
+before the wider core-current copy) and
 8.3 and 7.8 mV at ss_cold_rc_low (code 0), against the 5 mV that the restart
 asks for, and ``out`` 1.7 mV from its own at ss_cold_rc_low. It does not meet
 the rows and it would change the reset's band conductance, which the model
@@ -483,13 +487,14 @@ Output stage compressing at a high baseline
 -------------------------------------------
 
 The baseline of ``out`` climbs with the leakage, because the Mpz stacks pass
-N times the detector current through R2 (about 190 mV at 1 nA with code 0 at
-ss_cold_rc_low). There a 30000 e pulse took ``out`` to about 1.35 V at
-1.62 V, where the OTA's PMOS load (2/4 um at about 1.5 uA, some 0.35 V of
-Vdsat) leaves saturation, and the full sign-off run read
+N times the detector current through R2, and it is highest at
+ss_cold_rc_low, where code 0 puts all 31 R2 units in the path at 1.62 V.
+There a 30000 e pulse drives ``out`` towards the supply, where the OTA's PMOS
+load (2/4 um at about 1.5 uA, some 0.35 V of Vdsat by the square law) leaves
+saturation, and the full sign-off run read
 ``linearity_leakage_range`` 2.19 % and ``gain_vs_charge_leakage_range``
 7.0 % at ss_cold_rc_low with 1 nA, and ``linearity`` 0.94 % at 0.5 nA. Both
-load devices are now 8/4 um, which halves their Vdsat. ``signoff sim
+load devices are now 8/4 um, which halves their Vdsat by the same law. ``signoff sim
 signoff/channel.toml linearity --corner ss_cold_rc_low,ss_cold --at
 ileak=0,0.5n,1n`` then read 0.78, 0.17 and 0.45 % at ss_cold_rc_low (1 nA,
 0.5 nA, 0 nA), and ``gain_vs_charge_pct`` -1.64 % at 1 nA there. Without the
@@ -504,10 +509,12 @@ the bias cell alone with the stand-in loads of the block bench) found the cell
 re-armed for good at ff with high passives, 0 C and 1.98 V, with no mismatch
 at all. The re-centred reference gives the core-current copy ``xgood_src``
 about 0.21 uA there, while the chain of 20 low-Vt devices with their gates at
-``vdd`` takes about 0.31 uA, so ``core_good`` settled at 0.54 V against a
+``vdd`` takes about 0.31 uA (a scratch DC deck of the cell), so ``core_good`` settled at 0.54 V against a
 trip point of 0.64 V and the timers were held empty. Of 30 mismatch samples
-one powered up. In the whole channel the ``pulse`` bench of ``make crossings``
-read 3.10 mV/fC at that crossing. A copy twice as wide still left
+one powered up. In the whole channel a ``make crossings`` run on commit
+6fc4dc7, stopped once this was known, read 3.10 mV/fC from the ``pulse``
+bench at that crossing, against 43.9 mV/fC in the crossings record after the
+fix below. A copy twice as wide still left
 ``core_good`` 5 mV under the trip point, and 2.5 times gave a margin of
 0.36 V with the release at 66.9 us. At four times (1.68 um) ``core_good``
 settles at 1.85 V at that crossing and the release comes at 53.6 us, and the

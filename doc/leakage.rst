@@ -97,8 +97,8 @@ A negative undershoot means that ``out`` stays above its rest level after the
 hit, so there is no undershoot. The noise bench prints ``enc_e`` only where
 its operating point agrees with the powered-up transient within 1 mV on
 ``out`` and 5 mV on ``fb``. At ss_cold with 0 and 0.1 nA it does not, because
-the slow reset leaves ``fb`` about 14 mV from its operating point after
-power-up (Design failures, section "fb left above its level after the
+the slow reset leaves ``fb`` 5.9 and 7.0 mV from its operating point at
+60 us after power-up (Design failures, section "fb left above its level after the
 boost"), so no ENC is given there. At 0.5 nA the ENC equals the figure of the
 sign-off run in the project overview (130.9 e at tt, 126.0 e at ss_cold).
 

@@ -3,52 +3,13 @@
 .include ../../circuits/bias.spice
 
 * Ramp both supplies
+* vdd_load is the input rail, which also feeds the loads of the block bench.
 vdd vdd 0 pwl(0 0 10u {vdd})
-vdd_in vdd_in 0 pwl(0 0 10u {vdd})
+vdd_load vdd_load 0 pwl(0 0 10u {vdd})
 
-xbias vdd_in vdd 0 vbp vcp vcn vbn vsf vfb vref vota vped bias
+xbias vdd_load vdd 0 vbp vcp vcn vbn vsf vfb vref vota vped bias
 
-* Load vbn and vcn
-* Stand in for M1 with a current source that follows the supply ramp.
-ifold vdd_in fold pwl(0 0 10u 3u)
-xload_sink fold vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_ncas ncas_drain vcn fold 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vncas_drain ncas_drain 0 1.2
-
-* Load vbp and vcp
-xload_src psrc_drain vbp vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_pcas pcas_drain vcp psrc_drain vdd_in sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vpcas_drain pcas_drain 0 1.1
-
-* Load vsf
-xload_sf sf_drain vsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vsf_drain sf_drain 0 0.5
-
-* Load vota and vref
-xload_tail tail_drain vota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vtail_drain tail_drain 0 0.35
-xload_ota ota_drain vref tail_drain 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vota_drain ota_drain 0 1.0
-
-* Load vfb with the reset stacks
-vfb_hold fb_hold 0 0.5
-vin_hold in_hold 0 1.5
-vpz_hold pz_hold 0 0.87
-xload_mf in_hold vfb fb_hold 0 bias_reset_stack
-xload_mpz01 pz_hold vfb fb_hold 0 bias_reset_stack_5
-xload_mpz06 pz_hold vfb fb_hold 0 bias_reset_stack_5
-xload_mpz11 pz_hold vfb fb_hold 0 bias_reset_stack_5
-xload_mpz16 pz_hold vfb fb_hold 0 bias_reset_stack_5
-xload_mpz21 pz_hold vfb fb_hold 0 bias_reset_stack_5
-xload_mpz26 pz_hold vfb fb_hold 0 bias_reset_stack_5
-xload_mpz31 pz_hold vfb fb_hold 0 bias_reset_stack_5
-xload_mpz36 pz_hold vfb fb_hold 0 bias_reset_stack_5
-xload_mpz41 pz_hold vfb fb_hold 0 bias_reset_stack_5
-xload_mpz46 pz_hold vfb fb_hold 0 bias_reset_stack_5
-
-* Load vped
-vped_drain ped_drain 0 1.5
-xload_ped ped_drain vped vdd_in vdd_in sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.include ../blocks/bias_loads.spice
 
 * Copy the re-arm inverter
 * The copy has its input tied to its output, so it sits at its switching point,
@@ -88,7 +49,8 @@ echo "rearm_v = $&rearm_v"
 echo "trip_v = $&trip_v"
 
 * Print the extremes after the sequence
-* The hold ends by about 45 us, so the window starts at 60 us. The margin is
+* The hold ends by about 58 us on the samples that release at ff, 0 C and
+* 1.98 V, so the window starts at 60 us. The margin is
 * taken from the lowest core_good in it, because a cell that keeps re-arming
 * can end the run on a high core_good.
 let after = time gt 60u

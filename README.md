@@ -45,7 +45,7 @@ The figures below come from `signoff run signoff/channel.toml` on commit 423e2fc
 | Start-up with no leakage, 300 us window (us) | at most 50 | 39.0 | not within 300 | 33.6 | not within 300 | 49.5 |
 | Restart with no leakage, 300 us window (us) | at most 50 | 29.6 | no figure | 24.3 | no figure | 38.4 |
 
-The gain rows at 0.5 nA, and the three rows of the gain step, take the gain from a detector hit at the code that the trim search chose through `test_in`. "No figure" means that the channel was not awake before the bench's dip at 55 us, so the restart could not be timed. The four missed project rows (both gain-step rows and both rows with no leakage) stand in `signoff/pending` with their three recorded attempts (Design failures). The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak; it is at most 0.41 % (ff_hot_rc_high, the 3000 e hit) in the same run. The `model` bench prints the model's ENC at 0.5 nA beside the transistors' `enc_e`: 125.7, 121.1, 123.6, 123.7 and 132.2 e over the same corners, 3.3 to 4.5 % below the transistors'. The `pulse` bench measured the injection capacitance in the channel at 3.52 fF at tt, 4.43 fF at ss_cold and ff_hot_rc_high and 2.76 fF at ff_hot and ss_cold_rc_low, so 3000 e took a step of 136.5 mV on `test_in` at tt (108.4 to 174.0 mV over the corners).
+The gain and gain-step rows take the gain from detector hits at the code that the trim search chose through `test_in`. "No figure" means that the channel was not awake before the bench's dip at 55 us, so the restart could not be timed. The four missed project rows (both gain-step rows and both rows with no leakage) stand in `signoff/pending` with their three recorded attempts (Design failures). The `recovery` bench also prints the largest undershoot after a 3000 e and a 30000 e hit, as a share of the peak; it is at most 0.41 % (ff_hot_rc_high, the 3000 e hit) in the same run. The `model` bench prints the model's ENC at 0.5 nA beside the transistors' `enc_e`: 125.7, 121.1, 123.6, 123.7 and 132.2 e over the same corners, 3.3 to 4.5 % below the transistors'. The `pulse` bench measured the injection capacitance in the channel at 3.52 fF at tt, 4.43 fF at ss_cold and ff_hot_rc_high and 2.76 fF at ff_hot and ss_cold_rc_low, so 3000 e took a step of 136.5 mV on `test_in` at tt (108.4 to 174.0 mV over the corners).
 
 `signoff run signoff/csa.toml` judges the drawn core alone: DRC clean, LVS matched, the extracted wiring, and a preamplifier phase margin at tt, ss_cold and ff_hot with the bias and shaper schematics beside it (SIGNOFF PASS on commit 423e2fc; 543.8 fF of extracted wiring, and 81.7, 81.1 and 82.3 degrees at tt, ss_cold and ff_hot). The full table, with its units and worst cases, is written to `build/signoff/channel/spec/table.md` by every run, and the datasheet's table (`doc/spec_table.rst`) is generated from the same run's `values.csv` by `doc/plots/spec_table.py`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -157,9 +157,9 @@ The locked limits in `signoff/*.limits.toml` are copies that are never edited. O
 
 ## Known limits
 
-- Both gain-step rows miss: the zero-intercept gain at 30000 e lies 1.12 to 2.50 % above that at 3000 e at 0.5 nA, and up to 2.24 % at 0 and 1 nA. Each Mpz stack carries a little less than Mf, because its drain sits at `pz` and that of Mf at `in`, and a large hit returns more of that deficit within the shaping time. A cascode on Mf and other stack counts made it worse (Design failures).
-- With no detector leakage the channel wakes within 50 us at tt and at the ff corners, but not at ss_cold and ss_cold_rc_low, where `fb` ends about 14 mV from its operating point. The 100 pA reset is too slow to finish its last rise within the hold, and the reset gates carry the rest onto `vfb`, whose filter keeps it for milliseconds. The output's rest level is then within 1 mV.
-- The baseline of `out` climbs with the leakage (N I R2, about 123 mV/nA at tt, `make leakage` on commit 423e2fc), which limits full scale at high leakage. Every row holds from 0 to 1 nA at the five corners; `make leakage` gives the range beyond (leakage note).
+- Both gain-step rows miss: the zero-intercept gain at 30000 e lies 1.12 to 2.50 % above that at 3000 e at 0.5 nA, and up to 2.24 % at 0 and 1 nA. Each Mpz stack carries a little less than Mf, because its drain sits at `pz` and that of Mf at `in`, and a large hit returns more of that deficit within the shaping time. A cascode on Mf made it worse, and 48 or 52 stacks only move the step between 0 and 1 nA (Design failures).
+- With no detector leakage the channel wakes within 50 us at tt and at the ff corners, but not at ss_cold and ss_cold_rc_low, where at the end of the 300 us window `fb` is still 8.3 and 8.5 mV and `out` 1.2 and 1.4 mV from their operating points (bands 5 mV and 1 mV; `startup` bench of commit 423e2fc, printed by a copy of the run's deck). The 100 pA reset is too slow to finish its last rise within the hold, and the reset gates carry the rest onto `vfb`, whose filter keeps it for milliseconds.
+- The baseline of `out` climbs with the leakage (N I R2, about 123 mV/nA at tt, `make leakage` on commit 423e2fc), which limits full scale at high leakage. From 0 to 1 nA the linearity, gain and ENC rows hold at the five corners, while the gain-step and no-leakage start-up rows do not (above); `make leakage` gives the range beyond (leakage note).
 - The line switches stay closed while the supply rises faster than about 0.6 V/ms at ss_cold (about 1.2 V/ms at ff_hot), and for 10 to 25 us after it stops. A supply that ramps over 1 ms therefore wakes the channel at ss_cold 1010.2 us after the ramp starts, and after a 20 us dip to 1.0 V at ss_cold the channel is awake 36.4 us after the supply returns (benches `ramp_1ms` and `dip_1v0` of `benches/records/records.toml`, run with the commands of `make records` on commit 423e2fc into `build/records2`). The slopes are estimated from the sense current at which the switches release. A ripple of 20 mV at 10 kHz on `vdd` alone, with `vdd_in` quiet, moves `out` by 1.22 mV peak to peak at ss_cold and does not trip the sense (bench `ripple_10k`, same run).
 - At ff_hot and ff_hot_rc_high `pz` - `fb` falls to 0.206 V during a full-scale hit (`function` bench of the run above), because `vref` falls with temperature faster than `fb`. Mpz stays saturated, but with less margin than the 0.35 V aimed for.
 - At the ff corners `in` rests only 0.10 to 0.12 V below `vdd_in` (1.861 V at ff_hot and 1.885 V at ff_hot_rc_high with 1.98 V, `function` bench of the run above), which leaves the pedestal and kick devices near the edge of saturation.
