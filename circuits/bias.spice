@@ -21,9 +21,10 @@ xstart_pull kick timer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 a
 
 * Sense the core current
 * A copy of the core current pulls core_good up against a chain whose gates are
-* at vdd. The core stops below about 1.4 V of supply while the chain only weakens,
-* so core_good falls on a dip as well as on a core that drops out. kick also pulls
-* core_good down, because the chain alone cannot hold it low while vdd returns.
+* at vdd. A dip deep enough to stop the core (1.0 V at ss_cold) lets the chain
+* pull core_good down, as a core that drops out does. A shallower dip leaves it
+* high and does not re-arm the timers. kick also pulls core_good down, because
+* the chain alone cannot hold it low while vdd returns.
 xgood_src core_good pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; wide, so it outruns the chain even at ff, high resistors, 0 C and 1.98 V, where the reference is lowest and the chain strongest
 xgood_kick core_good kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgood_sink01 core_good vdd good_mid1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one of 20 in series

@@ -40,8 +40,10 @@ Pin         Direction Description
                       injection capacitor C_inj whose top plate is ``in``;
                       rests at 0 V
 ``vdd_in``  supply    input branch (M1 source and well, pedestal, kick) and
-                      the pedestal gate reference, at the level of ``vdd``;
-                      feed it from a quiet rail (see Supply rejection)
+                      the pedestal gate reference, at the level of ``vdd``
+                      and up no later than ``vdd`` (see Power-up and
+                      restart); feed it from a quiet rail (see Supply
+                      rejection)
 ``vdd``     supply    1.62 to 1.98 V, every other branch
 ``vss``     supply    ground
 =========== ========= ========================================================
@@ -148,7 +150,13 @@ ENC at 0.5 nA lies 3.3 to 4.5 % below the transistors' at the five corners
 Power-up and restart
 --------------------
 
-Nothing needs to be sequenced. When ``vdd`` rises the reference starts
+Bring ``vdd_in`` up together with ``vdd`` or before it. A ``vdd_in`` that
+rises after ``vdd`` has finished its ramp, or more slowly than ``vdd``, fails:
+the power-on timers watch ``vdd`` alone, and the channel can stay off its
+operating point for milliseconds with gain and peaking outside their limits.
+A dip of ``vdd_in`` alone does not re-arm the timers.
+
+When ``vdd`` rises the reference starts
 through its start-up device, a power-on timer shorts every filtered bias line
 to its raw node until the raw nodes have settled, and a kick device lifts
 ``in`` until the preamplifier loop takes over. After the boost a weak
@@ -157,9 +165,16 @@ settles from below before the lines are released. The channel is then awake,
 which here means that the reference current is within 5 % and ``out`` within
 1 mV of their operating point, and ``fb`` within 5 mV. A 10 us supply ramp
 from zero gives an awake channel after the times in the table above. The
-timers re-arm when the supply or the reference drops, so after a dip the
-channel goes through the same sequence as after power-up. The lines also stay
-shorted while the supply is still rising, so a slow ramp is handled as well.
+timers re-arm when a dip of ``vdd`` stops the core, and the channel then goes
+through the same sequence as after power-up. A shallower dip does not re-arm
+them, and ``fb`` can then take milliseconds to return to its level through its
+filter, while gain and peaking hold. A 20 us dip to 1.0 V re-arms them
+at ss_cold but not at ff_hot_rc_high, where ``core_good`` falls only to
+0.84 V, although the channel there is awake 30.3 us after the supply returns
+(``dip_1v0`` bench at ff_hot_rc_high, code 1, on commit 30828f6, with
+``core_good`` from an uncommitted copy of its deck that saves it). The lines
+also stay shorted while the supply is still rising, so a slow ramp is handled
+as well.
 A ramp over 1 ms at ss_cold gives an awake channel 1010.2 us after it starts,
 and after a 20 us dip to 1.0 V at ss_cold the channel is awake 36.4 us after
 the supply returns (benches ``ramp_1ms`` and ``dip_1v0`` of
@@ -173,16 +188,42 @@ ff_hot_rc_high. At ss_cold and ss_cold_rc_low it does not settle within
 At the crossings run outside CI, at ff with high passives and 0 C, start-up
 at 1.98 V takes 55.8 us and a restart at 1.62 V 60.7 us (Crossings note). At
 that crossing 7 of 30 mismatch samples of the bias cell alone never release
-the hold. These cases are listed in ``signoff/pending``.
+the hold at 1.98 V. At 1.62 V one of 20 samples fails the same way, which the
+record does not run (``core_good_mismatch`` at that crossing with
+``--at vdd=1.62 --samples 20`` on commit 30828f6). These cases are listed in
+``signoff/pending``.
+
+No bench of the project moves the two supplies apart or dips them without
+stopping the core. The figures for those cases come from uncommitted decks
+built from the ``dip_1v0`` deck and the bench fixture, run on commit 30828f6
+(extracted ``csa``, schematic shaper and bias, code held at the corner,
+3000 e hits, peaking taken as the time of the maximum on a 50 ns step):
+
+- ``vdd_in`` starting 30 us after ``vdd``: a hit at 130 us peaked at 6.3 mV
+  after 0.27 us on a drifting baseline at ss_cold_rc_low (code 0), and at tt
+  ``out`` rested 38.6 mV above its operating point at 130 us and 19.4 mV at
+  3 ms. With ``vdd_in`` 5 us after ``vdd`` the hit at ss_cold_rc_low gave
+  29.3 mV, peaking at 0.99 us.
+- both starting at zero, ``vdd_in`` ramping over 50 us: a hit at 100 us gave
+  15.0 mV, peaking at 1.34 us (ss_cold_rc_low, code 0).
+- ``vdd_in`` alone at 0 V for 5 us: the timers did not re-arm, and ``fb`` was
+  9.5 mV from its level 100 us after the return (ff_hot, code 2).
+- both supplies dipping to 1.2 V for 20 us (1 us fall, 10 us return) at tt:
+  the timers did not re-arm, ``fb`` was 37.6 mV above its level 100 us after
+  the return and 22.2 mV 3 ms after it, and a hit at either time gave
+  24.8 mV, peaking at 1.04 us. Linearity and recovery were not run after a
+  dip.
 
 Supply rejection
 ----------------
 
 The preamplifier holds the source-gate voltage of M1, so ``in`` follows
 ``vdd_in`` and the detector capacitance turns every movement of ``vdd_in`` into
-charge. ``vdd_in`` feeds only the input branch and must come from a quiet rail,
-and the detector's bias is best decoupled to ``vdd_in`` rather than to ground.
-Every other branch is on ``vdd``, which reaches ``out`` far more weakly.
+charge. ``vdd_in`` feeds only the input branch and must come from a quiet rail
+that rises with ``vdd`` or before it, so a filter on ``vdd_in`` must not slow
+its rise, and the detector's bias is best decoupled to ``vdd_in`` rather than
+to ground. Every other branch is on ``vdd``, which reaches ``out`` far more
+weakly.
 
 ======================= ===== ===== ===== ===== ===== ===== ===== =====
 Transfer to ``out``     ``vdd`` (V/V)           ``vdd_in`` (V/V)

@@ -137,9 +137,9 @@ run and the tail after a hit.
        railed for 1.1 ms after a 20 us dip to 1.0 V at ss_cold).
      - serious
      - A copy of the core current against a chain of long devices at
-       ``vdd`` makes ``core_good``, which falls when the supply or the core
-       current drops and then empties both timer capacitors, so a restart
-       runs the power-up sequence again.
+       ``vdd`` makes ``core_good``, which falls when a supply dip stops the
+       core or the core current drops and then empties both timer
+       capacitors, so a restart runs the power-up sequence again.
      - Project row ``restart`` at the five corners (awake within 50 us of
        the supply's return after a 5 us dip to 0 V). ``make records`` runs a
        20 us dip to 1.0 V and a 1 ms supply ramp at ss_cold. The slow ramp
@@ -289,3 +289,11 @@ specification's, and each runs at the five corners.
      - Tian's double injection at the break between ``sum`` and ``inn``, as
        for the preamplifier.
      - Row ``shaper_phase_margin`` (89.1 to 93.1 degrees on commit 423e2fc).
+   * - 22
+     - ``vdd_in`` rising after ``vdd`` leaves the channel off its operating
+       point for milliseconds.
+     - serious
+     - The datasheet asks for ``vdd_in`` up no later than ``vdd`` and
+       describes the dips that leave the core running.
+     - No bench. Uncommitted runs on commit 30828f6 (datasheet, section
+       "Power-up and restart").

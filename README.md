@@ -112,7 +112,7 @@ The datasheet, written as a user guide with pins, operating conditions, trim, ch
 | `out` | output | shaped pulse above a baseline that climbs with the detector leakage (N I R2); drives the next stage (0.5 pF) |
 | `tp0`, `tp1` | input | static peaking-time trim, logic levels |
 | `test_in` | input | test charge, a voltage step on the injection capacitor whose top plate is `in`; the trim search measured 3.52 fF at tt with the drawn core, so 136.5 mV gives 3000 e at tt |
-| `vdd_in` | supply | input branch (M1 source and well, pedestal, kick) and the pedestal gate reference, at the level of `vdd`, from a quiet rail |
+| `vdd_in` | supply | input branch (M1 source and well, pedestal, kick) and the pedestal gate reference, at the level of `vdd` and up no later than `vdd` (datasheet, section "Power-up and restart"), from a quiet rail |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 | Code (`tp1 tp0`) | R1 and R2 units | Scale | Peaking at tt (us) | Gain at tt (mV/fC) |
@@ -160,10 +160,10 @@ The locked limits in `signoff/*.limits.toml` are copies that are never edited. O
 - Both gain-step rows miss: the zero-intercept gain at 30000 e lies 1.12 to 2.50 % above that at 3000 e at 0.5 nA, and up to 2.24 % at 0 and 1 nA. Each Mpz stack carries a little less than Mf, because its drain sits at `pz` and that of Mf at `in`, and a large hit returns more of that deficit within the shaping time. A cascode on Mf made it worse, and 48 or 52 stacks only move the step between 0 and 1 nA (Design failures).
 - With no detector leakage the channel wakes within 50 us at tt and at the ff corners, but not at ss_cold and ss_cold_rc_low, where at the end of the 300 us window `fb` is still 8.3 and 8.5 mV and `out` 1.2 and 1.4 mV from their operating points (bands 5 mV and 1 mV; `startup` bench of commit 423e2fc, printed by a copy of the run's deck). The 100 pA reset is too slow to finish its last rise within the hold, and the reset gates carry the rest onto `vfb`, whose filter keeps it for milliseconds.
 - The baseline of `out` climbs with the leakage (N I R2, about 123 mV/nA at tt, `make leakage` on commit 423e2fc), which limits full scale at high leakage. From 0 to 1 nA the linearity, gain and ENC rows hold at the five corners, while the gain-step and no-leakage start-up rows do not (above); `make leakage` gives the range beyond (leakage note).
-- The line switches stay closed while the supply rises faster than about 0.6 V/ms at ss_cold (about 1.2 V/ms at ff_hot), and for 10 to 25 us after it stops. A supply that ramps over 1 ms therefore wakes the channel at ss_cold 1010.2 us after the ramp starts, and after a 20 us dip to 1.0 V at ss_cold the channel is awake 36.4 us after the supply returns (benches `ramp_1ms` and `dip_1v0` of `benches/records/records.toml`, run with the commands of `make records` on commit 423e2fc into `build/records2`). The slopes are estimated from the sense current at which the switches release. A ripple of 20 mV at 10 kHz on `vdd` alone, with `vdd_in` quiet, moves `out` by 1.22 mV peak to peak at ss_cold and does not trip the sense (bench `ripple_10k`, same run).
+- The line switches stay closed while the supply rises faster than about 0.6 V/ms at ss_cold (about 1.2 V/ms at ff_hot), and for 10 to 25 us after it stops. A supply that ramps over 1 ms therefore wakes the channel at ss_cold 1010.2 us after the ramp starts, and after a 20 us dip to 1.0 V at ss_cold the channel is awake 36.4 us after the supply returns (benches `ramp_1ms` and `dip_1v0` of `benches/records/records.toml`, run with the commands of `make records` on commit 423e2fc into `build/records2`). At ff_hot_rc_high the same dip does not re-arm the timers, though the channel is awake 30.3 us after the return (`dip_1v0` at that corner on commit 30828f6, with `core_good` from an uncommitted copy of its deck that saves it). The slopes are estimated from the sense current at which the switches release. A ripple of 20 mV at 10 kHz on `vdd` alone, with `vdd_in` quiet, moves `out` by 1.22 mV peak to peak at ss_cold and does not trip the sense (bench `ripple_10k`, same run).
 - At ff_hot and ff_hot_rc_high `pz` - `fb` falls to 0.206 V during a full-scale hit (`function` bench of the run above), because `vref` falls with temperature faster than `fb`. Mpz stays saturated, but with less margin than the 0.35 V aimed for.
 - At the ff corners `in` rests only 0.10 to 0.12 V below `vdd_in` (1.861 V at ff_hot and 1.885 V at ff_hot_rc_high with 1.98 V, `function` bench of the run above), which leaves the pedestal and kick devices near the edge of saturation.
 - The bias cell ties the bodies of its filter switches and pseudo-resistors to their own nodes. In layout these NMOS devices need isolated p-wells (deep n-well).
-- At ff with high passives, 0 C and 1.98 V, 7 of 30 mismatch samples of the bias cell never release the hold, because `core_good` settles near the re-arm trip point (record `core_good_mismatch`, `signoff/pending`). The nominal cell releases at 53.6 us there.
+- At ff with high passives, 0 C and 1.98 V, 7 of 30 mismatch samples of the bias cell never release the hold, because `core_good` settles near the re-arm trip point (record `core_good_mismatch`, `signoff/pending`). The nominal cell releases at 53.6 us there. At 1.62 V one of 20 samples fails the same way, which the record does not run (`core_good_mismatch` at that crossing with `--at vdd=1.62 --samples 20` on commit 30828f6).
 - At the crossings outside CI, at ff with high passives and 0 C, start-up at 1.98 V takes 55.8 us and the restart at 1.62 V 60.7 us, against 50 us, because the hold follows the reference current, which is lowest at high resistors (Crossings, section "Cases that miss a limit").
 - Over the crossings the idle power reaches 30.2 uW (ss, low passives, 70 C, 1.98 V), and 22.9 uW at tt with low passives and 70 C. The limit of 22 uW is set at tt, where low passives at 27 C give 21.47 uW (Crossings).
