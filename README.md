@@ -151,7 +151,7 @@ The datasheet, written as a user guide with pins, operating conditions, trim, ch
 - `signoff/channel.toml` (kind `models`) simulates every bench at the five corners with the extracted core, runs the 30-sample mismatch run for the baseline, and runs the `model` command bench (`model/bench.py`). That bench characterises the `csa` and the shaper with the real bias cell at the corner (AC, `.noise`, DC steps and a DC sweep of the shaper output), writes the model's parameters, and compares the model with the transistor channel on a 3000 e and a 30000 e hit. It plants two circuit faults: `tests/faults/startup_gate_grounded.patch` ties the gate of the reference's start-up device to `vss` and must make the `startup` row fail, and `tests/faults/pz_wire_load_picofarads.patch` enters the wire load on `pz` as 10 pF instead of 10 fF, which the blocks do not see, and must make the `model` row fail. It adds project rows to the locked ones: `restart`, the rows over the leakage range (`linearity_leakage_range`, `gain_leakage_range`, `enc_leakage_range`, `gain_vs_charge`, `gain_vs_charge_leakage_range`, `startup_no_leakage`, `restart_no_leakage`), `power_corners` (a stretch row), `supply_rejection` and `test_charge`.
 - `signoff/csa.toml` (kind `analog`) runs DRC, LVS and extraction on the drawn core and its phase margin row at tt, ss_cold and ff_hot. It plants `tests/faults/mf_drain_via_open.patch`, which leaves out a via1 of the Mf drain and must fail LVS.
 
-The locked limits in `signoff/*.limits.toml` are copies that are never edited. Open items are listed in `signoff/pending`: the two gain-step rows and the two rows with no leakage, each missed after three recorded attempts (Design failures), the two misses at the crossings run outside CI, and the mismatch record of `core_good` at the cold ff crossing (see the known limits). With them listed, `signoff run signoff/channel.toml` ends SIGNOFF OPEN, not SIGNOFF PASS, and `signoff run signoff/csa.toml` ends SIGNOFF PASS.
+The locked limits in `signoff/*.limits.toml` are copies that are never edited. Open items are listed in `signoff/pending`: the two gain-step rows and the two rows with no leakage, each missed after three recorded attempts (Design failures), the two misses at the crossings run outside CI, the mismatch record of `core_good` at the cold ff crossing (see the known limits), and the drawn shaper. The shaper is not drawn yet, so the row on the extracted shaper in `signoff/shaper.limits.toml` has no configuration and is not run, and the shaper's phase margin is judged on its schematic by the channel's `shaper_phase_margin` row. With them listed, `signoff run signoff/channel.toml` ends SIGNOFF OPEN, not SIGNOFF PASS, and `signoff run signoff/csa.toml` ends SIGNOFF PASS.
 
 `make crossings` runs `pulse`, `startup`, `restart`, `function`, `noise` and `power` at the ss and ff corners of both passive settings, each at 0 and 70 C and at 1.62 and 1.98 V, and the same benches at tt with low and with high passives at 0 and 70 C. `doc/crossings.rst` keeps the table of the last run. `make records` runs the supply events that are too long for CI.
 
