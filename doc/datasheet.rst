@@ -168,9 +168,9 @@ from zero gives an awake channel after the times in the table above. The
 timers re-arm when a dip of ``vdd`` stops the core, and the channel then goes
 through the same sequence as after power-up. A shallower dip does not re-arm
 them, and ``fb`` can then take milliseconds to return to its level through its
-filter, while gain and peaking hold. A 20 us dip to 1.0 V re-arms them
-at ss_cold but not at ff_hot_rc_high, where ``core_good`` falls only to
-0.84 V, although the channel there is awake 30.3 us after the supply returns
+filter. In the run at tt below, a hit during that time kept its gain and
+peaking. A 20 us dip to 1.0 V re-arms them at ss_cold but not at
+ff_hot_rc_high, where ``core_good`` falls only to 0.84 V, although the channel there is awake 30.3 us after the supply returns
 (``dip_1v0`` bench at ff_hot_rc_high, code 1, on commit 30828f6, with
 ``core_good`` from an uncommitted copy of its deck that saves it). The lines
 also stay shorted while the supply is still rising, so a slow ramp is handled
@@ -196,14 +196,15 @@ record does not run (``core_good_mismatch`` at that crossing with
 No bench of the project moves the two supplies apart or dips them without
 stopping the core. The figures for those cases come from uncommitted decks
 built from the ``dip_1v0`` deck and the bench fixture, run on commit 30828f6
-(extracted ``csa``, schematic shaper and bias, code held at the corner,
-3000 e hits, peaking taken as the time of the maximum on a 50 ns step):
+(extracted ``csa``, schematic shaper and bias, the code given with each case
+held through the run, 3000 e hits, peaking taken as the time of the maximum
+on a 50 ns step):
 
 - ``vdd_in`` starting 30 us after ``vdd``: a hit at 130 us peaked at 6.3 mV
   after 0.27 us on a drifting baseline at ss_cold_rc_low (code 0), and at tt
-  ``out`` rested 38.6 mV above its operating point at 130 us and 19.4 mV at
-  3 ms. With ``vdd_in`` 5 us after ``vdd`` the hit at ss_cold_rc_low gave
-  29.3 mV, peaking at 0.99 us.
+  (code 1) ``out`` rested 38.6 mV above its operating point at 130 us and
+  19.4 mV at 3 ms. With ``vdd_in`` 5 us after ``vdd`` the hit at
+  ss_cold_rc_low gave 29.3 mV, peaking at 0.99 us (code 0).
 - both starting at zero, ``vdd_in`` ramping over 50 us: a hit at 100 us gave
   15.0 mV, peaking at 1.34 us (ss_cold_rc_low, code 0).
 - ``vdd_in`` alone at 0 V for 5 us: the timers did not re-arm, and ``fb`` was
@@ -211,8 +212,8 @@ built from the ``dip_1v0`` deck and the bench fixture, run on commit 30828f6
 - both supplies dipping to 1.2 V for 20 us (1 us fall, 10 us return) at tt:
   the timers did not re-arm, ``fb`` was 37.6 mV above its level 100 us after
   the return and 22.2 mV 3 ms after it, and a hit at either time gave
-  24.8 mV, peaking at 1.04 us. Linearity and recovery were not run after a
-  dip.
+  24.8 mV, peaking at 1.04 us (code 1). Linearity and recovery were not run
+  after a dip.
 
 Supply rejection
 ----------------
